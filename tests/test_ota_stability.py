@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# test_ota_stability.py: phase margin of the hold loop
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from swegm import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
+
+
+def margin(cell, folder, corner="tt"):
+    text = (CASES / "hold_loop_margin.spice").read_text()
+    found = spice.run(spice.deck(text, [cell], corner), folder)
+    return found["crossing_hz"][0], found["margin_deg"][0]
+
+
+def test_margin_deck_on_two_pole_model(tmp_path):
+    # A = 1000 / ((1 + s/p1) (1 + s/p2)) in unity feedback
+    first, second = 2 * math.pi * 1e3, 2 * math.pi * 1e6
+    omega = numpy.logspace(4, 8, 200001)
+    level = 1000 / numpy.sqrt((1 + (omega / first) ** 2) * (1 + (omega / second) ** 2))
+    crossing = omega[numpy.argmin(abs(level - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+    hertz, degrees = margin(CASES / "fake_ota_two_poles.spice", tmp_path)
+    assert hertz == pytest.approx(crossing / (2 * math.pi), rel=0.02)
+    assert degrees == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_cold"])
+def test_hold_loop_phase_margin(tmp_path, corner):
+    hertz, degrees = margin(OTA, tmp_path, corner)
+    assert degrees >= 60, f"{degrees:.1f} degrees at {hertz / 1e3:.0f} kHz"

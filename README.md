@@ -1,0 +1,61 @@
+# swegm
+
+## 1 Design
+
+swegm is a microwatt bottom-plate sample-and-hold on SKY130, built as the output stage of a slow, low-power sensor DAC. The devices are sized in Python from the design equations and from gm/ID tables of the kit's own models, the layout is drawn by Python-written Magic Tcl, and every figure is judged after extraction over corners and mismatch. The first cell to be signed off is the folded-cascode OTA `sh_ota`.
+
+## 2 Set-up
+
+The project is built and checked with the two commands below, run from the root of the repository with `PDK_ROOT` set to the folder that holds `sky130A`.
+
+| Command | Action |
+|---|---|
+| `make` | builds every netlist and layout and runs sign-off |
+| `make test` | runs the tests, which CI runs through `.ci/run` |
+
+The first run of either command creates a Python environment in `build/venv` from `requirements.txt`. Everything that is built is placed under `build/` and is never committed.
+
+## 3 Tools
+
+The project needs the tools below on `PATH`. The versions are those the project is run with.
+
+| Tool | Version | Use |
+|---|---|---|
+| ngspice | 45 | schematic load check and testbenches |
+| Magic | 8.3.629 | layout from generated Tcl, extraction |
+| Netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | GDS checks |
+| Python | 3.11 | sizer, layout writer and tests |
+| `signoff` | installed on the machine | sign-off of the configurations in `signoff/` |
+
+`signoff` is the machine's sign-off command and is not part of the project. A run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which holds the open items of the project one row each. A row of the form `tests:ID`, where ID is a pytest node id, marks that test as expected to fail, and the test run fails when a listed test passes.
+
+## 4 Project layout
+
+The repository is organised in the folders below.
+
+| Folder | Contents |
+|---|---|
+| `swegm` | Python package with the sizer, measurements and layout writers |
+| `design` | sizes, netlists and xschem views of each cell |
+| `verilog` | the phase sequencer `sh_phases` and its Icarus testbench |
+| `benches` | sign-off testbenches and their post-processing scripts |
+| `signoff` | sign-off configurations, locked limits and the pending list |
+| `tests` | pytest suite, with own inputs in `tests/cases`, outside files in `tests/fixtures` and fault patches in `tests/faults` |
+| `doc` | datasheet, design review and short reports that name their runs |
+| `.ci` | the CI job `run` |
+
+## 5 Measured figures
+
+The figures below are those of the OTA `sh_ota` after extraction (parasitics R and C), from `signoff run signoff/sample_hold.toml` run on 2026-12-25 on 8 cores, except the phase margin, which comes from `tests/test_ota_stability.py` on the schematic in the same session. The run ended in SIGNOFF OPEN, because the sample-and-hold around the OTA is not drawn yet and the items in `signoff/pending` are open.
+
+| Figure | Value | Where | Limit |
+|---|---|---|---|
+| DC gain, worst of vout 0.4, 0.9 and 1.4 V | 65.4 dB | slow_hot, vout 1.4 V | at least 60 dB, met |
+| Input offset, mean - 3 sigma and mean + 3 sigma, 40 samples | -0.85 mV, +0.92 mV | tt | within 0.83 mV, missed |
+| Tail current 20 us after a supply ramp from 0 V | 1.10 uA | slow_cold, 100 us ramp | at least 0.8 uA, met |
+| Supply current of the OTA and its bias | 4.70 uA (tt), 6.84 uA | fast_hot | none on the OTA alone |
+| Phase margin of the hold loop (CH 4 pF, 1.2 pF load) | 30.8 degrees (tt), 24.6 degrees | slow_cold | 60 degrees planned, unmet |
+| Bounding box | 94.4 um x 195.3 um, 18438 um2 | | none on the OTA alone |
+
+The missed and unmet figures are listed in `signoff/pending` with their reasons, and doc/design_review.rst gives the design review of the plan and the status of each finding.
