@@ -9,14 +9,16 @@ Design review of the sample-and-hold
 1 Scope
 =======
 
-The plan of the sample-and-hold was reviewed before design work, and each
-finding was fixed in the plan. A second review of the plan added the cases
-of section 3. This page records, for each finding, the failing case, its
-severity, the fix, the run that covers it and whether that run is built.
-"Built" means that the fix is in a drawn cell and a bench or test of the
-project measures it. The OTA figures quoted here come from
-``signoff sim signoff/sample_hold.toml ota --schematic`` and the start-up and
-stability tests on the committed sh_ota schematic, run on 2026-12-25.
+The plan of the sample-and-hold went through a design review before any
+design work, and each finding was fixed in the plan. A second review of the
+plan added the cases of section 3. This page records, for each finding, the
+failing case, its severity, the fix, the run that covers it and whether that
+run is built. "Built" means that the fix is in a drawn cell and a bench or
+test of the project measures it. The OTA figures quoted here are those of
+the committed sh_ota schematic, run on 2026-12-25 with
+``signoff sim signoff/sample_hold.toml ota --schematic`` (gain and offset),
+``tests/test_ota_bias.py`` (branch and supply currents) and the tests named
+in each row.
 
 2 First review
 ==============
@@ -109,7 +111,7 @@ where R marks ordinary operation, L limits and mode changes, and B budgets.
        codes would be wrong.
      - Blocks INL and DNL of release 0.3.
      - The DAC buffer keeps its OTA inputs at vcm, and the 0.3 plan is
-       reviewed again before its limits are locked.
+       given a second review before its limits are locked.
      - Release 0.3 review and rows. Not yet built.
    * - B1
      - With folding sources near W/L 4 the feedback factor fell to 1/1.74
