@@ -167,7 +167,7 @@ recorded here and the case stays on the pending list until its bench exists.
      - After a 1 V input step, x must return from about 0.49 V above vcm
        into 7 pF within the ten ticks before Seq closes. sh_ota in unity
        gain with 7 pF was still 184 mV away after 1.56 us at tt and 277 mV
-       at slow_cold.
+       at slow_cold (``tests/test_review_cases.py``).
      - The phi1 reset of x and vout must finish before Seq closes at every
        corner, with a 1 V step budgeted at slow_cold, without the vcm
        disturbance of R1.
