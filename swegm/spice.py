@@ -104,6 +104,14 @@ def run(deck_text, folder, limit_seconds=600):
     return figures(log)
 
 
+def run_file(bench, cells, corner, folder, mismatch=False):
+    """Runs the deck at path `bench` on the cell netlists at one corner."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise SpiceError(f"missing deck {bench}")
+    return run(deck(bench.read_text(), cells, corner, mismatch), folder)
+
+
 def figures(log):
     """Every 'name = number' line, as lists in printed order."""
     found = {}

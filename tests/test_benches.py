@@ -16,8 +16,7 @@ OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
 
 
 def run_bench(name, cells, folder, corner="tt"):
-    text = (ROOT / "benches" / f"{name}.spice").read_text()
-    return spice.run(spice.deck(text, cells, corner), folder)
+    return spice.run_file(ROOT / "benches" / f"{name}.spice", cells, corner, folder)
 
 
 # ----------------------------------------------------------------------------
@@ -83,8 +82,7 @@ def test_startup_bench_reads_zero_for_dead_bias(tmp_path):
 # ----------------------------------------------------------------------------
 
 def dc_slope_gains(folder, levels=(0.4, 0.9, 1.4)):
-    text = (CASES / "ota_dc_slope.spice").read_text()
-    spice.run(spice.deck(text, [OTA], "tt"), folder)
+    spice.run_file(CASES / "ota_dc_slope.spice", [OTA], "tt", folder)
     table = numpy.loadtxt(folder / "slope.txt")
     vin, vout = table[:, 0], table[:, 1]
     slope = numpy.gradient(vout, vin)
@@ -102,3 +100,8 @@ def test_ota_gain_matches_dc_slope(tmp_path):
     slope = dc_slope_gains(tmp_path / "slope")
     for ac_db, dc_db in zip(bench, slope):
         assert ac_db == pytest.approx(dc_db, abs=1.0)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing deck"):
+        spice.run_file(CASES / "no_such_bench.spice", [OTA], "tt", tmp_path)

@@ -14,7 +14,7 @@ DECK = ROOT / "tests" / "cases" / "ota_currents.spice"
 
 
 def currents(folder, corner):
-    return spice.run(spice.deck(DECK.read_text(), [OTA], corner), folder)
+    return spice.run_file(DECK, [OTA], corner, folder)
 
 
 # A folding source weaker than the tail starves its node while the pair

@@ -16,8 +16,7 @@ OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
 
 
 def margin(cell, folder, corner="tt"):
-    text = (CASES / "hold_loop_margin.spice").read_text()
-    found = spice.run(spice.deck(text, [cell], corner), folder)
+    found = spice.run_file(CASES / "hold_loop_margin.spice", [cell], corner, folder)
     return found["crossing_hz"][0], found["margin_deg"][0]
 
 

@@ -14,8 +14,7 @@ OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
 
 
 def left_at_seq(cell, folder, corner):
-    text = (CASES / "phi1_reset.spice").read_text()
-    return spice.run(spice.deck(text, [cell], corner), folder)["left_mv"][0]
+    return spice.run_file(CASES / "phi1_reset.spice", [cell], corner, folder)["left_mv"][0]
 
 
 def test_reset_deck_on_linear_model(tmp_path):
