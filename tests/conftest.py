@@ -25,12 +25,14 @@ def pytest_collection_modifyitems(config, items):
     expected = config.stash[EXPECTED]
     matched = set()
 
-    # Strict marks
+    # Strict marks. A listed test may fail only by its assertion, so a tool
+    # that is missing or a deck that crashes still fails the run.
     for item in items:
         for node_id in (item.nodeid, item.nodeid.split("[")[0]):
             if node_id in expected:
                 item.add_marker(pytest.mark.xfail(
-                    reason=f"{PENDING}: {expected[node_id]}", strict=True))
+                    reason=f"{PENDING}: {expected[node_id]}", strict=True,
+                    raises=AssertionError))
                 matched.add(node_id)
                 break
 

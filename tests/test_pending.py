@@ -57,10 +57,10 @@ def test_missing_file():
 # Marks, in a pytest run of their own
 # ----------------------------------------------------------------------------
 
-def run_sample(pytester, case):
+def run_sample(pytester, case, sample="marking_sample.py"):
     pytester.makepyprojecttoml("[tool.pytest.ini_options]\n")
     pytester.makeconftest(CONFTEST.read_text())
-    pytester.makepyfile(test_sample=(CASES / "marking_sample.py").read_text())
+    pytester.makepyfile(test_sample=(CASES / sample).read_text())
     (pytester.path / "signoff").mkdir()
     (pytester.path / "signoff" / "pending").write_text((CASES / case).read_text())
     return pytester.runpytest()
@@ -75,6 +75,12 @@ def test_listed_pass_fails(pytester):
     result = run_sample(pytester, "pending_lists_pass")
     result.assert_outcomes(failed=1, xfailed=1)
     result.stdout.fnmatch_lines(["*test_passes*XPASS(strict)*"])
+
+
+def test_listed_crash_fails(pytester):
+    result = run_sample(pytester, "pending_lists_crash", "marking_crash.py")
+    result.assert_outcomes(failed=1, xfailed=1)
+    result.stdout.fnmatch_lines(["*RuntimeError: ngspice is not on PATH*"])
 
 
 def test_listed_missing_test_stops_run(pytester):
