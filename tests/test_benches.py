@@ -67,8 +67,13 @@ def test_ota_bench_fails_on_garbled_cell(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_startup_bench_reads_tail_current(tmp_path):
+    # The model's supply passes 1.5 V at 8.33 us on the 10 us ramp and at
+    # 83.3 us on the 100 us ramp, and its tail reads 0.1 uA for each
+    # microsecond after the next 15 us, so reads 20 us after each ramp ends
+    # give 0.667 and 2.167 uA.
     found = run_bench("startup", [CASES / "fake_ota_tail.spice"], tmp_path)
-    assert found["tail_ua"] == [pytest.approx(1.25, abs=0.01)] * 2
+    assert found["tail_ua"] == [pytest.approx(0.1 * (30 - 15 - 10 * 1.5 / 1.8), abs=0.01),
+                                pytest.approx(0.1 * (120 - 15 - 100 * 1.5 / 1.8), abs=0.01)]
 
 
 def test_startup_bench_reads_zero_for_dead_bias(tmp_path):
