@@ -53,42 +53,12 @@ $(VENV): requirements.txt
 netlist: $(CELLS:%=build/netlist/%.check)
 	@test -n "$(CELLS)" || { echo "netlist: no schematic design/CELL/CELL.spice" >&2; exit 1; }
 
-# Each port is tied by its name, and a port missing from TIES stops the
-# check, because an open input would still give an operating point.
-build/netlist/%.check: design/$$*/$$*.spice FORCE | check-pdk
+# Each port is tied by its name, with the models and settings of swegm.spice.
+build/netlist/%.check: design/$$*/$$*.spice $(VENV) FORCE | check-pdk
 	@mkdir -p build/netlist
 	@rm -f $@
-	@nodes=""; \
-	for port in $$(awk '$$1 == ".subckt" && $$2 == "$*" { for (i = 3; i <= NF && $$i !~ /[=:]/; i++) print $$i; exit }' $<); do \
-	  node=""; \
-	  for tie in $(TIES); do [ "$${tie%%:*}" = "$$port" ] && node=$${tie#*:}; done; \
-	  [ -n "$$node" ] || { echo "netlist: $* port $$port has no load-check connection" >&2; exit 1; }; \
-	  nodes="$$nodes $$node"; \
-	done; \
-	[ -n "$$nodes" ] || { echo "netlist: $< has no .subckt $*" >&2; exit 1; }; \
-	printf '%s\n' \
-	  "* $*: load check in unity gain at tt" \
-	  ".lib $(MODELS) tt" \
-	  ".include ../../$<" \
-	  "vdd  vdd 0 1.8" \
-	  "vss  vss 0 0" \
-	  "vinp inp 0 0.9" \
-	  "xdut$$nodes $*" \
-	  ".control" \
-	  "set num_threads=1" \
-	  "op" \
-	  "let idd_ua = -1e6 * i(vdd)" \
-	  "echo \"idd_ua = \$$&idd_ua\"" \
-	  ".endc" \
-	  ".end" > build/netlist/$*.spice
-	@cd build/netlist && ngspice -b $*.spice > $*.log 2>&1 \
-	  || { cat $*.log >&2; echo "netlist: ngspice failed on $*" >&2; exit 1; }
-	@! grep -i -E '\berror\b|interrupted|aborted|no simulations run|stepping failed|too small' build/netlist/$*.log >&2 \
-	  || { echo "netlist: ngspice reported an error on $*, see build/netlist/$*.log" >&2; exit 1; }
-	@current=$$(sed -n 's/^idd_ua = //p' build/netlist/$*.log); \
-	[ -n "$$current" ] || { echo "netlist: no supply current in build/netlist/$*.log" >&2; exit 1; }; \
-	echo "netlist: $* loads, supply current $$current uA"; \
-	echo "$$current" > $@
+	@$(PYTHON) -m swegm.loadcheck --folder build/netlist/$* $< $(TIES) > $@.new
+	@mv $@.new $@
 
 FORCE:
 
