@@ -24,7 +24,9 @@ def test_reset_deck_on_linear_model(tmp_path):
     assert left == pytest.approx(490 * 2.718281828 ** (-1.5625 / 7) + 0.5, rel=0.02)
 
 
-# Seq closes ten ticks after phi1 rises, so x must be back within 1 mV.
+# In the single-bank plan Seq closed ten ticks after phi1 rose, so x had to
+# be back within 1 mV by then. The case stays failing to show why two banks,
+# which reset x to vr, replaced the single bank.
 @pytest.mark.parametrize("corner", ["tt", "slow_cold"])
 def test_phi1_reset_before_seq_closes(tmp_path, corner):
     assert abs(left_at_seq(OTA, tmp_path, corner)) <= 1.0

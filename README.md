@@ -28,7 +28,7 @@ The project needs the tools below on `PATH`. The versions are those the project 
 | Python | 3.11 | sizer, layout writer and tests |
 | `signoff` | installed on the machine | sign-off of the configurations in `signoff/` |
 
-`signoff` is the machine's sign-off command and is not part of the project. A run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which holds the open items of the project one row each. A row of the form `tests:ID`, where ID is a pytest node id, marks that test as expected to fail, and the test run fails when a listed test passes.
+`signoff` is the machine's sign-off command and is not part of the project. A run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which holds the open items of the project one row each. A row of the form `tests:ID`, where ID is a pytest node id, marks that test as expected to fail by its assertion, and the test run fails when a listed test passes or stops on any other error.
 
 ## 4 Project layout
 
@@ -36,18 +36,18 @@ The repository is organised in the folders below.
 
 | Folder | Contents |
 |---|---|
-| `swegm` | Python package with the sizer, measurements and layout writers |
-| `design` | sizes, netlists and xschem views of each cell |
-| `verilog` | the phase sequencer `sh_phases` and its Icarus testbench |
-| `benches` | sign-off testbenches and their post-processing scripts |
+| `swegm` | Python package with the layout writer, measurements and simulation runs (the sizer is planned) |
+| `design` | the netlist of each cell (sizes and xschem views are planned) |
+| `verilog` | the phase sequencer `sh_phases` and its Icarus testbench (planned) |
+| `benches` | sign-off testbenches |
 | `signoff` | sign-off configurations, locked limits and the pending list |
-| `tests` | pytest suite, with own inputs in `tests/cases`, outside files in `tests/fixtures` and fault patches in `tests/faults` |
-| `doc` | datasheet, design review and short reports that name their runs |
+| `tests` | pytest suite, with own inputs in `tests/cases` (outside files in `tests/fixtures` and fault patches in `tests/faults` are planned) |
+| `doc` | design review, and later the datasheet and short reports that name their runs |
 | `.ci` | the CI job `run` |
 
 ## 5 Measured figures
 
-The figures below are those of the OTA `sh_ota` after extraction (parasitics R and C), from `signoff run signoff/sample_hold.toml` run on 2026-12-25 on 8 cores, except the phase margin, which comes from `tests/test_ota_stability.py` on the schematic in the same session. The run ended in SIGNOFF OPEN, because the sample-and-hold around the OTA is not drawn yet and the items in `signoff/pending` are open.
+The figures below are those of the OTA `sh_ota` after extraction (parasitics R and C), from `signoff run signoff/sample_hold.toml` run on 2026-12-25 on 8 cores, except the phase margin. The margin was measured on 2026-12-25 by Tian's injection at inn, with the deck of `tests/test_ota_stability.py` run on the netlist that `signoff extract` writes. The sign-off run ended in SIGNOFF OPEN, because the sample-and-hold around the OTA is not drawn yet and the items in `signoff/pending` are open.
 
 | Figure | Value | Where | Limit |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The figures below are those of the OTA `sh_ota` after extraction (parasitics R a
 | Input offset, mean - 3 sigma and mean + 3 sigma, 40 samples | -0.85 mV, +0.92 mV | tt | within 0.83 mV, missed |
 | Tail current 20 us after a supply ramp from 0 V | 1.10 uA | slow_cold, 100 us ramp | at least 0.8 uA, met |
 | Supply current of the OTA and its bias | 4.70 uA (tt), 6.84 uA | fast_hot | none on the OTA alone |
-| Phase margin of the hold loop (CH 4 pF, 1.2 pF load) | 30.8 degrees (tt), 24.6 degrees | slow_cold | 60 degrees planned, unmet |
+| Phase margin of the hold loop (CH 4 pF, 1.2 pF load) | 39.7 degrees at 468 kHz (tt), 35.8 degrees at 385 kHz | slow_cold | 60 degrees planned, unmet |
 | Bounding box | 94.4 um x 195.3 um, 18438 um2 | | none on the OTA alone |
 
 The missed and unmet figures are listed in `signoff/pending` with their reasons, and doc/design_review.rst gives the design review of the plan and the status of each finding.
