@@ -1,15 +1,21 @@
 # ----------------------------------------------------------------------------
-# test_layout.py: schematic reader of the layout writer
+# test_layout.py: schematic reader and end dummies of the layout writer
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
 
 import pytest
 
-from swegm.layout import netlist
+from swegm.layout import netlist, sh_ota
+from swegm.layout.blocks import Block, check_dummies
+from swegm.layout.devices import LayoutError, Resistor
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "layout_small.spice"
+OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
+MATCHED = ["fold_top", "fold_bottom", "pcas", "ncas",
+           "mirror_top", "mirror_bottom", "pair_top", "pair_bottom"]
 DEVICE = "xn1  out  in   vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.5  nf=2"
 
 
@@ -60,8 +66,7 @@ def test_gives_the_resistor_its_model_width():
 
 
 def test_reads_the_committed_ota():
-    root = Path(__file__).resolve().parent.parent
-    circuit = netlist.read(root / "design" / "sh_ota" / "sh_ota.spice", "sh_ota")
+    circuit = netlist.read(OTA, "sh_ota")
 
     assert circuit.ports == ["vdd", "vss", "inp", "inn", "out"]
     assert {"xm1", "xm2", "xmf1", "xmf2", "xrb"} <= set(circuit.devices)
@@ -109,3 +114,89 @@ def test_fails_on_unclosed_subcircuit(tmp_path):
     path.write_text(f".subckt small vdd vss in out\n{DEVICE}\n")
     with pytest.raises(netlist.NetlistError, match="has no .ends"):
         netlist.read(path, "small")
+
+
+# ----------------------------------------------------------------------------
+# End dummies of the matched rows
+# ----------------------------------------------------------------------------
+
+def build():
+    return sh_ota.build(netlist.read(OTA, "sh_ota"))
+
+
+def rows():
+    return {block.name: block for block in build()[1].matched}
+
+
+def test_ota_rows_end_in_dummies():
+    drawing, summary = build()
+    check_dummies(summary.matched, sh_ota.RAILS)
+
+    assert [block.name for block in summary.matched] == MATCHED
+    dummies = [element for element, *_ in drawing.instances if not element.device]
+    ends = [block.elements[index] for block in summary.matched for index in (0, -1)]
+    assert len(dummies) == 2 * len(MATCHED)
+    assert {id(dummy) for dummy in dummies} == {id(end) for end in ends}
+
+
+def test_ota_dummies_sit_on_the_rails():
+    for block in build()[1].matched:
+        rail = "vdd" if block.kind == "pfet" else "vss"
+        for dummy in (block.elements[0], block.elements[-1]):
+            assert (dummy.left, dummy.gate, dummy.right) == (rail, rail, rail)
+
+
+def test_build_runs_the_dummy_check(monkeypatch):
+    drawn = sh_ota.row
+    monkeypatch.setattr(sh_ota, "row", lambda *arguments: drawn(*arguments)[:-1])
+    with pytest.raises(LayoutError, match="row fold_top has no dummy at its right end"):
+        build()
+
+
+def test_fails_without_left_dummy():
+    matched = rows()
+    matched["pcas"].elements.pop(0)
+    with pytest.raises(LayoutError, match="row pcas has no dummy at its left end, xmc1_0 "):
+        check_dummies(list(matched.values()), sh_ota.RAILS)
+
+
+def test_fails_without_right_dummy():
+    matched = rows()
+    matched["mirror_bottom"].elements.pop()
+    with pytest.raises(LayoutError, match="row mirror_bottom has no dummy at its right end"):
+        check_dummies(list(matched.values()), sh_ota.RAILS)
+
+
+def test_fails_on_dummy_gate_on_a_signal():
+    matched = rows()
+    matched["ncas"].elements[0].gate = "bn2"
+    with pytest.raises(LayoutError, match="ncas: left dummy has its gate on bn2, not on vss"):
+        check_dummies(list(matched.values()), sh_ota.RAILS)
+
+
+def test_fails_on_dummy_on_the_other_rail():
+    matched = rows()
+    dummy = matched["fold_bottom"].elements[-1]
+    dummy.left = dummy.gate = dummy.right = "vss"
+    with pytest.raises(LayoutError,
+                       match="fold_bottom: right dummy has its left contact on vss, not on vdd"):
+        check_dummies(list(matched.values()), sh_ota.RAILS)
+
+
+def test_fails_on_row_of_dummies_only():
+    matched = rows()
+    elements = matched["pair_top"].elements
+    elements[1:-1] = []
+    with pytest.raises(LayoutError, match="row pair_top holds dummies only"):
+        check_dummies(list(matched.values()), sh_ota.RAILS)
+
+
+def test_fails_on_no_rows():
+    with pytest.raises(LayoutError, match="no matched rows"):
+        check_dummies([], sh_ota.RAILS)
+
+
+def test_fails_on_resistor_block():
+    block = Block("res", [Resistor(350, 38000, "rb", "vss", "xrb")])
+    with pytest.raises(LayoutError, match="block res is not a row of fingers"):
+        check_dummies([block], sh_ota.RAILS)

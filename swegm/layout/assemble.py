@@ -2,7 +2,7 @@
 # assemble.py: wells, guard rings, routing and ports of a cell
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .blocks import TRACK_HALF, VIA1_HALF
 from .devices import TAP_HALF, TAP_REACH, LayoutError
@@ -31,6 +31,7 @@ class Summary:
     height: int
     blocks: int
     risers: int
+    matched: list = field(default_factory=list)     # rows of matched arrays
 
     @property
     def area(self):

@@ -251,6 +251,28 @@ class Block:
                        self.y0 + element.origin(self.gate_y), 0)
 
 
+def check_dummies(rows, rails):
+    """Every matched row starts and ends with a dummy tied to its kind's rail."""
+    if not rows:
+        raise LayoutError("no matched rows to check for end dummies")
+    for block in rows:
+        if block.kind not in rails:
+            raise LayoutError(f"block {block.name} is not a row of fingers")
+        rail = rails[block.kind]
+        if not any(finger.device for finger in block.elements):
+            raise LayoutError(f"row {block.name} holds dummies only")
+
+        for side, finger in (("left", block.elements[0]), ("right", block.elements[-1])):
+            if finger.device:
+                raise LayoutError(f"row {block.name} has no dummy at its {side} end, "
+                                  f"{finger.name} of {finger.device} is there")
+            for pin, net in (("left contact", finger.left), ("gate", finger.gate),
+                             ("right contact", finger.right)):
+                if net != rail:
+                    raise LayoutError(f"row {block.name}: {side} dummy has its {pin} "
+                                      f"on {net}, not on {rail}")
+
+
 def unique(items):
     seen = []
     for item in items:

@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 from .assemble import assemble
-from .blocks import Block
+from .blocks import Block, check_dummies
 from .devices import Finger, LayoutError, Resistor, nm, on_grid
 from .floorplan import Group, pack
 
 SUPPLY = "vdd"
 GROUND = "vss"
-BODIES = {"nfet": GROUND, "pfet": SUPPLY, "res": GROUND}
+RAILS  = {"nfet": GROUND, "pfet": SUPPLY}
+BODIES = RAILS | {"res": GROUND}
 RES_WIDTH = 350             # the only width of sky130_fd_pr__res_xhigh_po_0p35
 
 # Dummies only set the poly and diffusion surroundings of the end fingers, so
@@ -100,19 +101,17 @@ class Fingers:
 # Arrays
 # ----------------------------------------------------------------------------
 
-def row(fingers, names, pattern, rail=None):
+def row(fingers, names, pattern):
     """One row of a matched array, mirrored about its centre, with end dummies."""
     count = len(pattern)
     drawn = [fingers.take(names[choice], flip=index >= count / 2)
              for index, choice in enumerate(pattern)]
-    if rail:
-        first = drawn[0]
-        length = min(first.l, DUMMY_LENGTH)
-        for side in ("left", "right"):
-            dummy = Finger(first.kind, first.w, length, rail, rail, rail, "",
-                           f"dummy_{first.name}_{side}")
-            drawn = [dummy] + drawn if side == "left" else drawn + [dummy]
-    return drawn
+    first = drawn[0]
+    rail = RAILS[first.kind]
+    length = min(first.l, DUMMY_LENGTH)
+    left, right = (Finger(first.kind, first.w, length, rail, rail, rail, "",
+                          f"dummy_{first.name}_{side}") for side in ("left", "right"))
+    return [left, *drawn, right]
 
 
 def abba(count):
@@ -129,8 +128,8 @@ def interdigitated(fingers, name, a, b, swap=False):
     return Block(name, row(fingers, (a, b), pattern))
 
 
-def common_centroid(fingers, name, a, b, rail):
-    """Two rows, ABBA over BAAB, each with a dummy at both ends.
+def common_centroid(fingers, name, a, b):
+    """Two rows, ABBA over BAAB.
 
     Every column holds one finger of each device. With an odd nf the rows
     differ by one finger of each, which leaves a small offset along y.
@@ -138,17 +137,17 @@ def common_centroid(fingers, name, a, b, rail):
     count = fingers.matched(a, b)
     first = abba(count)
     second = [1 - choice for choice in first]
-    return (Block(f"{name}_top", row(fingers, (a, b), first, rail)),
-            Block(f"{name}_bottom", row(fingers, (a, b), second, rail)))
+    return (Block(f"{name}_top", row(fingers, (a, b), first)),
+            Block(f"{name}_bottom", row(fingers, (a, b), second)))
 
 
-def two_rows(fingers, name, a, b, rail):
-    """Two rows, ABAB over BABA, each with a dummy at both ends."""
+def two_rows(fingers, name, a, b):
+    """Two rows, ABAB over BABA."""
     count = fingers.matched(a, b)
     first = alternate(count, 0)
     second = alternate(count, 1)
-    return (Block(f"{name}_top", row(fingers, (a, b), first, rail)),
-            Block(f"{name}_bottom", row(fingers, (a, b), second, rail)))
+    return (Block(f"{name}_top", row(fingers, (a, b), first)),
+            Block(f"{name}_bottom", row(fingers, (a, b), second)))
 
 
 # ----------------------------------------------------------------------------
@@ -164,7 +163,7 @@ def build(circuit):
     fingers = Fingers(circuit)
 
     # n-well: folding sources on top, cascodes below them
-    folding = two_rows(fingers, "fold", "xmf1", "xmf2", SUPPLY)
+    folding = two_rows(fingers, "fold", "xmf1", "xmf2")
     cascode = interdigitated(fingers, "pcas", "xmc1", "xmc2")
     pmos_groups = [
         Group("pbias", fingers.rest("xmb4") + fingers.rest("xmb3") + fingers.rest("xmp6")),
@@ -177,7 +176,7 @@ def build(circuit):
     # is BAAB to give m1x and m2x the same wiring.
     upper = interdigitated(fingers, "mirror_top", "xmm1a", "xmm2a")
     lower = interdigitated(fingers, "mirror_bottom", "xmm1b", "xmm2b", swap=True)
-    pair = common_centroid(fingers, "pair", "xm1", "xm2", GROUND)
+    pair = common_centroid(fingers, "pair", "xm1", "xm2")
     nmos_groups = [
         Group("tail", fingers.rest("xmt")),
         Group("nbias", fingers.rest("xmb2")),
@@ -192,4 +191,8 @@ def build(circuit):
     width = max(span(pack(pmos_centres, pmos_groups)), span(pack(nmos_centres, nmos_groups)))
     pmos = pack(pmos_centres, pmos_groups, width)
     nmos = pack(nmos_centres, nmos_groups, width)
-    return assemble(circuit.name, pmos, nmos, circuit.ports, PAIRS, SUPPLY, GROUND)
+    drawing, summary = assemble(circuit.name, pmos, nmos, circuit.ports, PAIRS, SUPPLY, GROUND)
+
+    summary.matched = [*folding, cascode, ncascode, upper, lower, *pair]
+    check_dummies(summary.matched, RAILS)
+    return drawing, summary
