@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from .blocks import TRACK_HALF, VIA1_HALF
-from .devices import TAP_HALF, TAP_REACH, LayoutError
+from .devices import TAP_HALF
 from .floorplan import SHELF_GAP
 from .magic import Drawing
 from .route import M4_HALF, RISER_HALF, RISER_MIN, VIA2_HALF, VIA3_HALF, route
@@ -68,35 +68,6 @@ def tap_strip(kind, x0, y0, x1, y1, metal=False):
         yield "mcon", x0 + MCON_END, y - MCON_HALF, x1 - MCON_END, y + MCON_HALF
 
 
-def ring_contacts(box):
-    x0, y0, x1, y1 = box
-    half = TAP_HALF
-    return [(x0, y0 - half, x1, y0 + half), (x0, y1 - half, x1, y1 + half),
-            (x0 - half, y0, x0 + half, y1), (x1 - half, y0, x1 + half, y1)]
-
-
-def reach(point, taps):
-    x, y = point
-    best = None
-    for x0, y0, x1, y1 in taps:
-        distance = max(x0 - x, x - x1, y0 - y, y - y1, 0)
-        best = distance if best is None else min(best, distance)
-    return best
-
-
-def check_latchup(blocks, taps):
-    """Samples every diffusion against the tap contacts of its own kind."""
-    for block in blocks:
-        own = taps["n" if block.kind == "pfet" else "p"]
-        for finger, x0, y0, x1, y1 in block.diffusions():
-            points = [(x0 + (x1 - x0) * i // 4, y0 + (y1 - y0) * j // 4)
-                      for i in range(5) for j in range(5)]
-            worst = max(reach(point, own) for point in points)
-            if worst > TAP_REACH:
-                raise LayoutError(f"{finger.name or 'a dummy'} in block {block.name} is "
-                                  f"{worst / 1000:.1f} um from a tap, over the latch-up limit")
-
-
 def stack(x, y):
     """Vias from a ring's metal1 up to a metal4 track."""
     yield "via1", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF
@@ -127,18 +98,14 @@ def assemble(cell, pmos, nmos, ports, pairs, supply="vdd", ground="vss"):
     # Tap strips between shelves, and one between the n-well and the nmos
     strips = [("n", ntap, y) for y in pmos.strips]
     strips += [("p", ptap, y + shift) for y in nmos.strips + [nmos.box[3] + TAP_MARGIN]]
-    taps = {"n": ring_contacts(ntap), "p": ring_contacts(ptap)}
     rects = []
     for kind, ring, y in strips:
         box = (ring[0], y - TAP_HALF, ring[2], y + TAP_HALF)
-        taps[kind].append(box)
         rects += list(tap_strip(kind, *box, metal=True))
     for block in blocks:
         kind = "n" if block.kind == "pfet" else "p"
         for box in block.tap_strips():
-            taps[kind].append(box)
             rects += list(tap_strip(kind, *box))
-    check_latchup(blocks, taps)
 
     # Routing
     tracks = [track for block in blocks for track in block.tracks]

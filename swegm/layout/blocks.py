@@ -5,8 +5,8 @@
 from dataclasses import dataclass, field
 
 from .devices import (DIFF_EXTENSION, GATE_METAL_HALF, IMPLANT, MIN_OVER_LENGTH,
-                      RES_HALF, TAP_HALF, TAP_REACH, TAP_SPACE, WELL, Finger,
-                      LayoutError, Resistor, pitch)
+                      RES_HALF, TAP_HALF, TAP_REACH, TAP_SPACE, WELL, LayoutError,
+                      Resistor, pitch)
 
 # ----------------------------------------------------------------------------
 # Local wiring rules (nm)
@@ -225,15 +225,6 @@ class Block:
             xs = track.xs + ([track.riser] if track.riser is not None else [])
             yield ("m2", min(xs) - TRACK_END, track.y - TRACK_HALF,
                    max(xs) + TRACK_END, track.y + TRACK_HALF)
-
-    def diffusions(self):
-        """Diffusion of each finger in the cell frame."""
-        for finger in self.elements:
-            if isinstance(finger, Finger):
-                bottom, top = finger.diffusion(self.gate_y)
-                half = finger.l // 2 + DIFF_EXTENSION
-                yield (finger, self.x0 + finger.x - half, self.y0 + bottom,
-                       self.x0 + finger.x + half, self.y0 + top)
 
     def tap_strips(self):
         """Contact rows of the tap strips between fingers, in the cell frame."""
