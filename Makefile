@@ -68,6 +68,9 @@ FORCE:
 
 layout: $(VENV) | check-pdk
 	$(PYTHON) -m swegm.layout $(LAYOUTS)
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON) -m swegm.layout.guard_ring build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests
