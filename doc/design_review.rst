@@ -366,10 +366,11 @@ test that failed before the repair.
        p-tap ring left out, and the tests still passed. The LVS compare
        drops a dummy tied to a rail, so it could not see either.
      - Every matched row of sh_ota has a dummy at both ends, tied to its
-       rail, and the ring is checked closed on the GDS. The writer's own
-       latch-up check repeated the kit's tap-distance rules, which DRC
-       holds, and is removed.
-     - ``tests/test_layout.py``. Built.
+       rail, and the writer checks that it does. A KLayout check run by
+       ``make layout`` finds the p-tap and n-tap rings closed on tap, li
+       and met1 on the GDS. The writer's own latch-up check repeated the
+       kit's tap-distance rules, which DRC holds, and is removed.
+     - ``tests/test_layout.py`` and ``tests/test_guard_ring.py``. Built.
    * - O4
      - The startup model switched its current on at once, so the slow-ramp
        read instant could move from 120 us to 101 us unseen.

@@ -24,7 +24,7 @@ The project needs the tools below on `PATH`. The versions are those the project 
 | ngspice | 45 | schematic load check and testbenches |
 | Magic | 8.3.629 | layout from generated Tcl, extraction |
 | Netgen | 1.5.321 | LVS |
-| KLayout | 0.30.8 | GDS checks |
+| KLayout | 0.30.8 | GDS checks, and the guard-ring check through its Python module from `requirements.txt` |
 | Python | 3.11 | sizer, layout writer and tests |
 | `signoff` | installed on the machine | sign-off of the configurations in `signoff/` |
 
