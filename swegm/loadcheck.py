@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +11,9 @@ from . import spice
 
 
 # Lines of an operating point that ngspice reached only by stepping, or not
-# at all, which spice.run alone lets pass.
-TROUBLES = ("aborted", "no simulations run", "stepping failed", "too small")
+# at all, or that name an error anywhere, which spice.run alone lets pass.
+TROUBLES = re.compile(r"\berror\b|interrupted|aborted|no simulations run|stepping failed|too small",
+                      re.IGNORECASE)
 
 
 class LoadError(RuntimeError):
@@ -76,8 +78,7 @@ def check(netlist, cell, ties, folder):
 
 
 def troubles(log):
-    return [line.strip() for line in log.splitlines()
-            if any(word in line.lower() for word in TROUBLES)]
+    return [line.strip() for line in log.splitlines() if TROUBLES.search(line)]
 
 
 def main(argv=None):

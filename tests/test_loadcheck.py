@@ -70,7 +70,10 @@ def test_garbled_cell_fails(tmp_path):
 def test_troubles_in_the_log():
     log = "\n".join(["Note: Dynamic gmin stepping completed",
                      "Warning: Dynamic gmin stepping failed",
+                     "doAnalyses: Error in op",
+                     "Note: errors are checked",
                      "op simulation(s) aborted"])
     assert loadcheck.troubles(log) == ["Warning: Dynamic gmin stepping failed",
+                                       "doAnalyses: Error in op",
                                        "op simulation(s) aborted"]
     assert loadcheck.troubles("Note: Dynamic gmin stepping completed") == []
