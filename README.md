@@ -52,10 +52,11 @@ The figures below are those of the OTA `sh_ota` after extraction (parasitics R a
 | Figure | Value | Where | Limit |
 |---|---|---|---|
 | DC gain, worst of vout 0.4, 0.9 and 1.4 V | 65.4 dB | slow_hot, vout 1.4 V | at least 60 dB, met |
-| Input offset, mean - 3 sigma and mean + 3 sigma, 40 samples | -0.85 mV, +0.92 mV | tt | within 0.83 mV, missed |
+| Input offset, mean - 3 sigma and mean + 3 sigma, 40 samples | -0.61 mV, +0.76 mV | tt | within 0.83 mV, met |
+| Input offset, mean - 3 sigma and mean + 3 sigma, 300 samples | -0.88 mV, +0.86 mV | tt | within 0.83 mV, missed |
 | Tail current 20 us after a supply ramp from 0 V | 1.10 uA | slow_cold, 100 us ramp | at least 0.8 uA, met |
 | Supply current of the OTA and its bias | 4.70 uA (tt), 6.84 uA | fast_hot | none on the OTA alone |
 | Phase margin of the hold loop (CH 4 pF, 1.2 pF load) | 39.7 degrees at 468 kHz (tt), 35.8 degrees at 385 kHz | slow_cold | 60 degrees planned, unmet |
 | Bounding box | 94.4 um x 195.3 um, 18438 um2 | | none on the OTA alone |
 
-The missed and unmet figures are listed in `signoff/pending` with their reasons, and doc/design_review.rst gives the design review of the plan and the status of each finding.
+The offset row meets its limit only by the draw of its 40 fixed-seed samples. The end dummies added to every matched row put eight more devices into the extracted netlist, which changed the samples but not the circuit, and the 40-sample sigma moved from 0.294 mV to 0.229 mV. A run of 300 samples (`signoff sim signoff/sample_hold.toml ota --corner tt --samples 300`, 2026-12-25) gives a sigma of 0.289 mV, which misses the row. The missed and unmet figures are listed in `signoff/pending` with their reasons, and doc/design_review.rst gives the design review of the plan and the status of each finding.
