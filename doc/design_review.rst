@@ -346,14 +346,14 @@ test that failed before the repair.
    * - O1
      - The margin deck broke the loop at the bottom plate of CH, so the
        load of CH was missing from out. A one-pole model (gm 1 uS,
-       1 Gohm, 4 pF on each input) crosses at 24.9 kHz by hand, and the
-       deck reported 66.3 kHz, which put the margin of sh_ota about 10
-       degrees low.
+       1 Gohm, 4 pF on each input) crosses at gm beta / (2 pi C) =
+       24.9 kHz, and the deck reported 66.3 kHz, which put the margin of
+       sh_ota about 10 degrees low.
      - The loop is broken at inn by voltage and current injection (Tian's
        method), so every load stays in place.
      - ``test_margin_deck_on_one_pole_model`` in
-       ``tests/test_ota_stability.py``, crossing within 2% of the hand
-       figure. Built.
+       ``tests/test_ota_stability.py``, crossing within 2% of the
+       closed-form figure. Built.
    * - O2
      - A listed failing test was marked as an expected failure of any
        kind, so with an empty PDK_ROOT the listed tests still reported
@@ -385,8 +385,9 @@ test that failed before the repair.
        larger passed too, because the two agree within 0.02%.
      - The comparison is ``swegm.measure.fold_excess``, tested with
        unequal currents in both orders and with a folding current of 0.99
-       times the tail. The tail is compared with the mirror ratio by hand
-       (6 x 0.276 uA = 1.66 uA against 1.64 uA).
+       times the tail. The tail is compared with the reference current
+       times the mirror ratio of the device sizes (6 x 0.276 uA = 1.66 uA
+       against 1.64 uA).
      - ``tests/test_ota_bias.py``. Built.
    * - O6
      - The netlist load check ran ngspice without the kit's
