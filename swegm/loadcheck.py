@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import spice
+from .layout import netlist
 
 
 # Lines of an operating point that ngspice reached only by stepping, or not
@@ -20,15 +21,19 @@ class LoadError(RuntimeError):
     pass
 
 
-def ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
+def ports(path, cell):
+    try:
+        lines = netlist.logical_lines(path)
+    except netlist.NetlistError as error:
+        raise LoadError(str(error)) from None
+    for _, text in lines:
+        words = text.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return [word for word in words[2:] if "=" not in word and ":" not in word]
-    raise LoadError(f"{netlist} has no .subckt {cell}")
+    raise LoadError(f"{path} has no .subckt {cell}")
 
 
-def bench(netlist, cell, ties):
+def bench(path, cell, ties):
     """Deck that ties each port to its node by name, with inp at mid supply."""
     nodes = {}
     for tie in ties:
@@ -36,7 +41,7 @@ def bench(netlist, cell, ties):
         if not (port and colon and node):
             raise LoadError(f"{tie!r} is not PORT:NODE")
         nodes[port] = node
-    names = ports(netlist, cell)
+    names = ports(path, cell)
     if not names:
         raise LoadError(f"{cell} has no ports")
 
@@ -62,11 +67,11 @@ def bench(netlist, cell, ties):
     ])
 
 
-def check(netlist, cell, ties, folder):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise LoadError(f"no schematic {netlist}")
-    deck = spice.deck(bench(netlist, cell, ties), [netlist], "tt")
+def check(path, cell, ties, folder):
+    path = Path(path)
+    if not path.is_file():
+        raise LoadError(f"no schematic {path}")
+    deck = spice.deck(bench(path, cell, ties), [path], "tt")
     found = spice.run(deck, folder).get("idd_ua")
     log = (Path(folder) / "run.out").read_text()
     trouble = troubles(log)

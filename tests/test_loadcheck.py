@@ -52,6 +52,12 @@ def test_garbled_tie_fails(tie):
         loadcheck.bench(OTA, "sh_ota", TIES[:3] + [tie, "out:out"])
 
 
+def test_reads_ports_on_continuation_lines(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt cell vdd vss\n+ inp inn\n+ out\nrsup vdd vss 1meg\n.ends cell\n")
+    assert loadcheck.ports(path, "cell") == ["vdd", "vss", "inp", "inn", "out"]
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(loadcheck.LoadError, match="has no .subckt absent"):
         loadcheck.bench(OTA, "absent", TIES)

@@ -18,6 +18,11 @@ def currents(folder, corner):
     return spice.run_file(DECK, [OTA], corner, folder)
 
 
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return currents(tmp_path_factory.mktemp("typical"), "tt")
+
+
 # ----------------------------------------------------------------------------
 # Folding sources against the tail
 # ----------------------------------------------------------------------------
@@ -55,7 +60,7 @@ def test_folding_sources_carry_the_tail(tmp_path, corner):
 # Tail and supply against hand figures
 # ----------------------------------------------------------------------------
 
-def test_tail_follows_the_mirror_ratio(tmp_path):
+def test_tail_follows_the_mirror_ratio(typical):
     # xmt mirrors the reference branch xmb1 at equal length, so at tt the
     # tail is 6 x 0.276 uA = 1.66 uA, against 1.64 uA simulated. The 3%
     # allowance covers the drain voltages, which differ.
@@ -64,14 +69,12 @@ def test_tail_follows_the_mirror_ratio(tmp_path):
         / (devices["xmb1"].params["w"] / devices["xmb1"].params["l"])
     assert ratio == 6
 
-    found = currents(tmp_path, "tt")
-    assert found["tail_ua"][0] == pytest.approx(ratio * found["reference_ua"][0], rel=0.03)
+    assert typical["tail_ua"][0] == pytest.approx(ratio * typical["reference_ua"][0], rel=0.03)
 
 
-def test_supply_current_is_the_sum_of_branches(tmp_path):
+def test_supply_current_is_the_sum_of_branches(typical):
     # Two folding sources and four reference-sized branches (two in the
     # reference, two for the cascode bias) carry the current, and the
     # start-up leaks a few tens of nA besides.
-    found = currents(tmp_path, "tt")
-    branches = sum(found["fold_ua"]) + 4 * found["reference_ua"][0]
-    assert found["idd_ua"][0] == pytest.approx(branches, rel=0.02)
+    branches = sum(typical["fold_ua"]) + 4 * typical["reference_ua"][0]
+    assert typical["idd_ua"][0] == pytest.approx(branches, rel=0.02)

@@ -25,7 +25,7 @@ The project needs the tools below on `PATH`. The versions are those the project 
 | Magic | 8.3.629 | layout from generated Tcl, extraction |
 | Netgen | 1.5.321 | LVS |
 | KLayout | 0.30.8 | GDS checks, and the guard-ring check through its Python module from `requirements.txt` |
-| Python | 3.11 | sizer, layout writer and tests |
+| Python | 3.11 | layout writer, checks and tests |
 | `signoff` | installed on the machine | sign-off of the configurations in `signoff/` |
 
 `signoff` is the machine's sign-off command and is not part of the project. A run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which holds the open items of the project one row each. A row of the form `tests:ID`, where ID is a pytest node id, marks that test as expected to fail by its assertion, and the test run fails when a listed test passes or stops on any other error.
