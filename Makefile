@@ -15,7 +15,7 @@ CELLS := $(foreach dir,$(wildcard design/*),$(if $(wildcard $(dir)/$(notdir $(di
 # Load-check connections, PORT:NODE, in unity gain
 TIES = vdd:vdd vss:vss inp:inp inn:out out:out
 
-.PHONY: all venv netlist layout signoff test pytest clean check-pdk
+.PHONY: all venv netlist layout tables charts bench-tables signoff test pytest clean check-pdk
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -25,7 +25,7 @@ TIES = vdd:vdd vss:vss inp:inp inn:out out:out
 all: netlist layout
 	signoff run $(CONFIG)
 
-test: netlist layout pytest
+test: netlist layout tables pytest
 	signoff run $(CONFIG)
 	@echo
 	@echo "Open items ($(PENDING)):"
@@ -73,11 +73,26 @@ layout: $(VENV) | check-pdk
 	done
 
 # ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+
+# Builds only the tables that are missing or out of date.
+tables: $(VENV) | check-pdk
+	$(PYTHON) -m swegm tables
+
+charts: tables
+	$(PYTHON) -m swegm charts
+
+# Rebuilds every table to time it.
+bench-tables: $(VENV) | check-pdk
+	$(PYTHON) -m swegm bench-tables
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
 # Exit code 5 means that pytest collected nothing, which is a failure here.
-pytest: $(VENV)
+pytest: $(VENV) tables
 	@$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest: no test was run" >&2; exit 1; fi; \
 	exit $$status

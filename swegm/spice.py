@@ -29,38 +29,52 @@ class SpiceError(RuntimeError):
     pass
 
 
-def combined_models():
+def combined_models(kit="sky130A"):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not (Path(root) / kit).is_dir():
+        raise SpiceError(f"no kit {kit} under PDK_ROOT ({root})")
+    path = Path(root) / kit / "libs.tech" / "combined"
     if not path.is_dir():
-        raise SpiceError(f"no combined model folder under {root}")
+        raise SpiceError(f"no combined model folder under {root}/{kit}")
     return path
+
+
+def model_files(process, res="typical", cap="typical", kit="sky130A"):
+    """Model files of one process corner, in the order they are included."""
+    models = combined_models(kit)
+
+    # continuous models first, then the discrete and rescap files
+    names = [f"continuous/{name}.spice" for name in (
+        f"parameters_fet_{process}", f"parameters_res_{_nominal(res)}",
+        f"parameters_cap_{_nominal(cap)}", "models_global", "models_fet",
+        "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    names += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    files = [models / name for name in names]
+    for path in files:
+        if not path.is_file():
+            raise SpiceError(f"missing model file {path}")
+    return files
+
+
+def process_header(process, temperature, res="typical", cap="typical", mismatch=False,
+                   kit="sky130A"):
+    lines = [
+        f".param MC_MM_SWITCH={int(mismatch)} MC_PR_SWITCH=0",
+        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+    ]
+    lines += [f".include {path}" for path in model_files(process, res, cap, kit)]
+    lines.append(f".temp {temperature}")
+    return "\n".join(lines) + "\n"
 
 
 def header(corner, mismatch=False):
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}")
     process, vdd, temp, res, cap = CORNERS[corner]
-    models = combined_models()
-    lines = [
-        f".param MC_MM_SWITCH={int(mismatch)} MC_PR_SWITCH=0",
-        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-    ]
-
-    # continuous models first, then the discrete and rescap files
-    for name in (f"parameters_fet_{process}", f"parameters_res_{_nominal(res)}",
-                 f"parameters_cap_{_nominal(cap)}", "models_global", "models_fet",
-                 "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {models}/continuous/{name}.spice")
-    lines.append(f".include {models}/corners/{process}.spice")
-    lines.append(f".include {models}/corners/{process}/specialized_cells.spice")
-    lines.append(f".include {models}/rescap/res_{res}__cap_{cap}.spice")
-    lines.append(f".include {models}/rescap/res_{res}__cap_{cap}__lin.spice")
-    lines.append(f".temp {temp}")
-    lines.append(f".param vdd={vdd}")
-    return "\n".join(lines) + "\n"
+    return process_header(process, temp, res, cap, mismatch) + f".param vdd={vdd}\n"
 
 
 def _nominal(level):

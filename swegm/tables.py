@@ -1,0 +1,493 @@
+# ----------------------------------------------------------------------------
+# tables.py: gm/ID tables of the kit's core transistors
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import subprocess
+import time
+import zipfile
+from collections import OrderedDict
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.optimize import brentq
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from swegm import spice
+
+# ----------------------------------------------------------------------------
+# Devices, corners and grid
+# ----------------------------------------------------------------------------
+
+FORMAT = 1
+FOLDER = Path("build/tables")
+KIT = "sky130A"
+
+DEVICES = {
+    "nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1),
+    "pfet_01v8": ("sky130_fd_pr__pfet_01v8", -1),
+}
+
+TEMPERATURES = {
+    "tt": (27,),
+    "ss": (-40, 27, 85),
+    "ff": (-40, 27, 85),
+    "sf": (-40, 27, 85),
+    "fs": (-40, 27, 85),
+}
+
+# Every finger of 7 um or wider falls in the kit's widest bin, as do the
+# pair, folding sources and cascodes of sh_ota.
+FINGER_WIDTH = 10.0
+
+# One contacted diffusion on each side of the finger
+CONTACTED_DIFFUSION = 0.29
+
+# The kit's length bins change slope at 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, so
+# the grid is densest below 1 um, where threshold and DIBL move fastest.
+LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.22, 0.23, 0.25, 0.28, 0.3, 0.35, 0.4, 0.45,
+           0.5, 0.55, 0.6, 0.65, 0.75, 0.85, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 3.5, 4, 4.25,
+           4.5, 5, 6, 7, 8, 10, 12, 15, 20)
+BODY = (0.0, 0.2, 0.4, 0.6, 0.9)
+VGS_STEP = 0.025
+VDS_STEP = 0.05
+GATE = tuple(round(VGS_STEP * step, 6) for step in range(73))
+DRAIN = tuple(round(VDS_STEP * step, 6) for step in range(1, 37))
+
+# Stored quantities, PMOS with positive currents and voltages
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "vth")
+
+# Quantities that change by decades are interpolated as logarithms. gmb is
+# interpolated as gmb/gm, because it dips a little below zero in cut-off.
+LOGARITHMIC = ("id", "gm", "gds")
+RELATIVE = {"gmb": "gm"}
+
+# Device parameters saved from ngspice
+SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "vth",
+         "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+NAMED = {
+    "ft":    ("gm", "cgg"),
+    "vdsat": ("gm", "id"),
+}
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
+
+
+class TableError(RuntimeError):
+    pass
+
+
+class GridError(TableError):
+    pass
+
+
+class RatioError(TableError):
+    pass
+
+
+class KitNgspice(NGspiceSimulator):
+    _compatibility_mode = "hsa"
+
+
+# ----------------------------------------------------------------------------
+# Names and records
+# ----------------------------------------------------------------------------
+
+def table_name(device, corner, temperature):
+    sign = "m" if temperature < 0 else ""
+    return f"{device}_{corner}_{sign}{abs(temperature)}"
+
+
+def every_table():
+    return [(device, corner, temperature)
+            for device in DEVICES
+            for corner, temperatures in TEMPERATURES.items()
+            for temperature in temperatures]
+
+
+def diffusion(width):
+    area = round(CONTACTED_DIFFUSION * width, 6)
+    perimeter = round(2 * (width + CONTACTED_DIFFUSION), 6)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+def check_request(device, corner, temperature):
+    if device not in DEVICES:
+        raise TableError(f"unknown device {device!r}, the tables hold {', '.join(DEVICES)}")
+    if corner not in TEMPERATURES:
+        raise TableError(f"unknown process corner {corner!r}, the tables hold "
+                         f"{', '.join(TEMPERATURES)}")
+    if temperature not in TEMPERATURES[corner]:
+        held = ", ".join(f"{value} C" for value in TEMPERATURES[corner])
+        raise TableError(f"no table of {corner} at {temperature} C, {corner} is tabled at {held}")
+
+
+def expected_record(device, corner, temperature, width=FINGER_WIDTH, kit=KIT):
+    check_request(device, corner, temperature)
+    try:
+        files = spice.model_files(corner, kit=kit)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
+    return {
+        "format": FORMAT,
+        "kit": kit,
+        "device": DEVICES[device][0],
+        "corner": corner,
+        "temperature": temperature,
+        "finger_width": width,
+        "diffusion": diffusion(width),
+        "grid": {"l": list(LENGTHS), "vsb": list(BODY), "vds": list(DRAIN), "vgs": list(GATE)},
+        "quantities": list(QUANTITIES),
+        "models": [[str(path), path.stat().st_mtime_ns] for path in files],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def sweep_deck(record):
+    model = record["device"]
+    sign = 1 if "nfet" in model else -1
+    devices = [{"name": f"xm{bulk}_{index}", "bulk": bulk, "length": length}
+               for bulk in range(len(BODY)) for index, length in enumerate(LENGTHS)]
+    return TEMPLATES.get_template("sweep.spice.j2").render(
+        model=model, process=record["corner"], temperature=record["temperature"],
+        header=spice.process_header(record["corner"], record["temperature"], kit=record["kit"]),
+        sign=sign, bulks=BODY, devices=devices, width=record["finger_width"],
+        diffusion=record["diffusion"], saved=SAVED, vgs=GATE, vds=DRAIN,
+        vgs_step=VGS_STEP, vds_step=VDS_STEP)
+
+
+def run_sweep(deck, folder, limit_seconds=600):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    netlist = folder / "sweep.spice"
+    netlist.write_text(deck)
+    for stale in (folder / "sweep.raw", folder / "sweep.log"):
+        stale.unlink(missing_ok=True)
+
+    if not KitNgspice.is_available():
+        raise TableError("ngspice is not on PATH")
+    try:
+        status = KitNgspice.run(netlist.name, timeout=limit_seconds, cwd=folder, exe_log=True)
+    except subprocess.TimeoutExpired:
+        raise TableError(f"ngspice ran past {limit_seconds} s in {folder}") from None
+
+    log = ""
+    for path in (folder / "sweep.log", folder / "sweep.exe.log"):
+        if path.is_file():
+            log += path.read_text(errors="replace")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
+            raise TableError(f"ngspice: {line.strip()} (see {folder})")
+    if status != 0:
+        raise TableError(f"ngspice exited {status} (see {folder})")
+    if not (folder / "sweep.raw").is_file():
+        raise TableError(f"ngspice wrote no raw file in {folder}")
+    return folder / "sweep.raw"
+
+
+def read_sweep(raw, record):
+    model = record["device"]
+    sign = 1 if "nfet" in model else -1
+    data = RawRead(str(raw), traces_to_read="*", verbose=False)
+    traces = {}
+    for name in data.get_trace_names():
+        bare = name.lower()
+        if bare[:2] in ("i(", "v(") and bare.endswith(")"):
+            bare = bare[2:-1]
+        traces[bare] = name
+
+    def wave(name):
+        if name not in traces:
+            raise TableError(f"sweep of {model} has no trace {name}")
+        return np.real(np.asarray(data.get_trace(traces[name]).get_wave(), dtype=complex))
+
+    # inner sweep is VGS, outer is VDS
+    shape = (len(DRAIN), len(GATE))
+    gate, drain = sign * wave("g"), sign * wave("d")
+    if gate.size != shape[0] * shape[1]:
+        raise TableError(f"sweep of {model} has {gate.size} points, expected {shape[0] * shape[1]}")
+    if (np.abs(gate.reshape(shape) - np.array(GATE)[None, :]).max() > 1e-6
+            or np.abs(drain.reshape(shape) - np.array(DRAIN)[:, None]).max() > 1e-6):
+        raise TableError(f"sweep of {model} is not on the table's grid")
+
+    arrays = {name: np.empty((len(LENGTHS), len(BODY)) + shape) for name in QUANTITIES}
+    for bulk in range(len(BODY)):
+        for index in range(len(LENGTHS)):
+            prefix = f"@m.xm{bulk}_{index}.m{model}"
+            value = {name: wave(f"{prefix}[{name}]").reshape(shape) for name in SAVED}
+
+            # ngspice gives PMOS current and threshold already positive, and
+            # capacitances without overlap and junction, which are added here
+            at = (index, bulk)
+            arrays["id"][at] = value["id"]
+            arrays["gm"][at] = value["gm"]
+            arrays["gds"][at] = value["gds"]
+            arrays["gmb"][at] = value["gmbs"]
+            arrays["cgg"][at] = value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]
+            arrays["cgs"][at] = -value["cgs"] + value["cgso"]
+            arrays["cgd"][at] = -value["cgd"] + value["cgdo"]
+            arrays["cdd"][at] = value["cdd"] + value["cgdo"] + value["capbd"]
+            arrays["css"][at] = value["css"] + value["cgso"] + value["capbs"]
+            arrays["vth"][at] = value["vth"]
+    return arrays
+
+
+def check_arrays(arrays, source):
+    shape = (len(LENGTHS), len(BODY), len(DRAIN), len(GATE))
+    for name in QUANTITIES:
+        if name not in arrays:
+            raise TableError(f"table {source} has no {name}")
+        values = arrays[name]
+        if values.shape != shape:
+            raise TableError(f"table {source} holds {name} of shape {values.shape}, expected {shape}")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"table {source} holds a value of {name} that is not finite")
+        if name in LOGARITHMIC and values.min() <= 0:
+            raise TableError(f"table {source} holds {name} of {values.min():g}, "
+                             f"which must stay positive")
+
+
+def build(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT, work=None):
+    """Sweeps one device at one corner and temperature and writes its table."""
+    record = expected_record(device, corner, temperature, width, kit)
+    folder = Path(folder)
+    name = table_name(device, corner, temperature)
+    work = Path(work) if work else folder / "runs" / name
+
+    raw = run_sweep(sweep_deck(record), work)
+    arrays = read_sweep(raw, record)
+    check_arrays(arrays, name)
+    raw.unlink()
+
+    # written whole or not at all
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.npz"
+    partial = folder / f".{name}.partial"
+    with open(partial, "wb") as stream:
+        np.savez(stream, record=np.array(json.dumps(record)),
+                 **{name: values.astype(np.float32) for name, values in arrays.items()})
+    os.replace(partial, path)
+    return path
+
+
+def current(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT):
+    try:
+        load(device, corner, temperature, folder, width, kit)
+    except TableError:
+        return False
+    return True
+
+
+def build_all(folder=FOLDER, jobs=None, force=False, report=print, tables=None):
+    """Builds every table that is missing or out of date, one worker a table."""
+    folder = Path(folder)
+    wanted = tables if tables is not None else every_table()
+    for request in wanted:
+        expected_record(*request)
+    todo = [request for request in wanted if force or not current(*request, folder=folder)]
+    jobs = jobs or os.cpu_count() or 1
+    start = time.monotonic()
+    done = len(wanted) - len(todo)
+    report(f"tables: {done} of {len(wanted)} current, building {len(todo)} on {jobs} workers")
+
+    failures = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(build, *request, folder): request for request in todo}
+        for future in as_completed(futures):
+            request = futures[future]
+            try:
+                future.result()
+            except Exception as error:
+                failures.append(f"{table_name(*request)}: {error}")
+            done += 1
+            report(f"tables: {done} of {len(wanted)} done, {time.monotonic() - start:.1f} s")
+    if failures:
+        raise TableError("tables not built: " + "; ".join(sorted(failures)))
+    return time.monotonic() - start
+
+
+# ----------------------------------------------------------------------------
+# Loading
+# ----------------------------------------------------------------------------
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no table {path}, build it with make tables")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            record = json.loads(str(data["record"]))
+            arrays = {name: np.array(data[name], dtype=float) for name in QUANTITIES if name in data}
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile,
+            json.JSONDecodeError) as error:
+        raise TableError(f"table {path} is unreadable ({error}), rebuild it with make tables") from None
+    if not isinstance(record, dict):
+        raise TableError(f"table {path} holds no record, rebuild it with make tables")
+    check_arrays(arrays, path)
+    return record, arrays
+
+
+def load(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT):
+    expected = expected_record(device, corner, temperature, width, kit)
+    path = Path(folder) / f"{table_name(device, corner, temperature)}.npz"
+    record, arrays = read(path)
+    for key, value in expected.items():
+        if record.get(key) != value:
+            shown = "model files or their times" if key == "models" else f"{key} {record.get(key)!r}"
+            raise TableError(f"table {path} was built for {shown}, asked for "
+                             f"{'the present ones' if key == 'models' else repr(value)}; "
+                             f"rebuild it with make tables")
+    return Table(record, arrays, path)
+
+
+# ----------------------------------------------------------------------------
+# Lookups
+# ----------------------------------------------------------------------------
+
+def _forward(arrays):
+    columns = []
+    for name in QUANTITIES:
+        if name in LOGARITHMIC:
+            columns.append(np.log(arrays[name]))
+        elif name in RELATIVE:
+            columns.append(arrays[name] / arrays[RELATIVE[name]])
+        else:
+            columns.append(arrays[name])
+    return np.stack(columns, axis=-1)
+
+
+def _backward(values):
+    found = {}
+    for index, name in enumerate(QUANTITIES):
+        column = values[..., index]
+        found[name] = np.exp(column) if name in LOGARITHMIC else column
+    for name, reference in RELATIVE.items():
+        found[name] = found[name] * found[reference]
+    return found
+
+
+class Table:
+    """Lookups of one table. Lengths and widths in um, all else in SI units."""
+
+    def __init__(self, record, arrays, path=None):
+        self.record = record
+        self.path = path
+        self.width = float(record["finger_width"])
+        grid = record["grid"]
+        self.lengths = np.array(grid["l"], dtype=float)
+        self.bodies = np.array(grid["vsb"], dtype=float)
+        self.drains = np.array(grid["vds"], dtype=float)
+        self.gates = np.array(grid["vgs"], dtype=float)
+        self._stacked = _forward(arrays).astype(np.float32)
+        self._axes = (np.log(self.lengths), self.bodies, self.drains)
+        self._curves = OrderedDict()
+
+    # grid checks
+    def _check(self, l, vds, vsb, vgs=None):
+        axes = [("L", l, self.lengths, "um"), ("VDS", vds, self.drains, "V"),
+                ("VSB", vsb, self.bodies, "V")]
+        if vgs is not None:
+            axes.append(("VGS", vgs, self.gates, "V"))
+        for label, value, grid, unit in axes:
+            if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+                raise GridError(f"{label} = {value!r} is not a number")
+            if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+                raise GridError(f"{label} = {value:g} {unit} is outside the grid of "
+                                f"{self.path or 'the table'} ({grid[0]:g} to {grid[-1]:g} {unit})")
+
+    # transformed quantities along the VGS grid at one L, VDS and VSB
+    def _curve(self, l, vds, vsb):
+        key = (float(l), float(vds), float(vsb))
+        if key not in self._curves:
+            point = (math.log(l), vsb, vds)
+            values = self._across(point)
+            self._curves[key] = PchipInterpolator(self.gates, values, axis=0)
+            if len(self._curves) > 256:
+                self._curves.popitem(last=False)
+        return self._curves[key]
+
+    # pchip is local, so four grid points a side give the values of the whole axis
+    def _across(self, point):
+        axes, box = [], []
+        for axis, value in zip(self._axes, point):
+            value = min(max(value, axis[0]), axis[-1])
+            index = int(np.searchsorted(axis, value, side="right")) - 1
+            start = min(max(index - 1, 0), len(axis) - 4)
+            axes.append(axis[start:start + 4])
+            box.append(slice(start, start + 4))
+        local = RegularGridInterpolator(axes, self._stacked[tuple(box)].astype(float),
+                                        method="pchip")
+        return local([[min(max(value, axis[0]), axis[-1]) for axis, value in zip(axes, point)]])[0]
+
+    def _quantities(self, l, vds, vsb, vgs):
+        found = _backward(self._curve(l, vds, vsb)(vgs))
+        found["vgs"] = np.asarray(vgs, dtype=float)
+        found["w"] = self.width
+        return found
+
+    def _evaluate(self, name, found):
+        key = name.lower().replace(" ", "")
+        if key == "ft":
+            return found["gm"] / (2 * math.pi * found["cgg"])
+        if key == "vdsat":
+            return 2 * found["id"] / found["gm"]
+        if key in found:
+            return found[key]
+        top, slash, bottom = key.partition("/")
+        if slash and top in found and bottom in found:
+            return found[top] / found[bottom]
+        known = ", ".join(QUANTITIES + ("vgs", "w", "ft", "vdsat"))
+        raise TableError(f"unknown quantity {name!r}, use one of {known} or a ratio of two")
+
+    def look(self, name, l, vds, vsb=0.0, vgs=None, at=None):
+        """A quantity or ratio at one VGS, or where another ratio takes a value."""
+        if (vgs is None) == (at is None):
+            raise TableError("give exactly one of vgs and at")
+        if at is not None:
+            vgs = self.vgs_at(at[0], at[1], l, vds, vsb)
+        self._check(l, vds, vsb, vgs)
+        return float(self._evaluate(name, self._quantities(l, vds, vsb, vgs)))
+
+    def vgs_at(self, name, value, l, vds, vsb=0.0):
+        """VGS where a quantity or ratio takes a value, on its highest crossing."""
+        self._check(l, vds, vsb)
+        along = self._evaluate(name, self._quantities(l, vds, vsb, self.gates)) - value
+        along = np.broadcast_to(along, self.gates.shape)
+        if not np.all(np.isfinite(along)):
+            raise RatioError(f"{name} is not finite over VGS at L = {l:g} um, VDS = {vds:g} V")
+        exact = np.nonzero(along == 0)[0]
+        crossings = np.nonzero(np.sign(along[:-1]) * np.sign(along[1:]) < 0)[0]
+        if exact.size == 0 and crossings.size == 0:
+            span = along + value
+            raise RatioError(f"{name} = {value:g} is not reached at L = {l:g} um, VDS = {vds:g} V, "
+                             f"VSB = {vsb:g} V, where it spans {span.min():g} to {span.max():g} "
+                             f"over VGS {self.gates[0]:g} to {self.gates[-1]:g} V")
+        last_exact = self.gates[exact[-1]] if exact.size else -1.0
+        if crossings.size == 0 or self.gates[crossings[-1]] < last_exact:
+            return float(last_exact)
+        low, high = self.gates[crossings[-1]], self.gates[crossings[-1] + 1]
+
+        def offset(gate):
+            return float(self._evaluate(name, self._quantities(l, vds, vsb, gate))) - value
+
+        return float(brentq(offset, low, high, xtol=1e-9, rtol=1e-12))
+
+    def curve(self, name, l, vds, vsb=0.0):
+        """A quantity or ratio at every VGS of the grid."""
+        self._check(l, vds, vsb)
+        along = self._evaluate(name, self._quantities(l, vds, vsb, self.gates))
+        return self.gates.copy(), np.broadcast_to(along, self.gates.shape).copy()

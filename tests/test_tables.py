@@ -1,0 +1,327 @@
+# ----------------------------------------------------------------------------
+# test_tables.py: gm/ID tables against ngspice, and their errors
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from swegm import operating, tables
+
+# ----------------------------------------------------------------------------
+# Points off every grid line, weak, moderate and strong inversion
+# ----------------------------------------------------------------------------
+
+POINTS = {
+    ("nfet_01v8", "tt", 27): ((0.7, 0.5375, 0.625, 0.1), (1.8, 0.7625, 0.925, 0.3),
+                              (5.5, 1.0125, 1.375, 0.75)),
+    ("nfet_01v8", "ss", -40): ((0.7, 0.7125, 0.625, 0.1), (1.8, 0.8375, 0.925, 0.3),
+                               (5.5, 1.0875, 1.375, 0.75)),
+    ("pfet_01v8", "tt", 27): ((0.7, 0.7375, 0.625, 0.1), (1.8, 1.1875, 0.925, 0.3),
+                              (5.5, 1.5375, 1.375, 0.75)),
+    ("pfet_01v8", "ss", -40): ((0.7, 0.9125, 0.625, 0.1), (1.8, 1.3375, 0.925, 0.3),
+                               (5.5, 1.6375, 1.375, 0.75)),
+}
+
+# gm/ID bounds of weak, moderate and strong inversion, 1/V
+INVERSION = ((20, 40), (8, 20), (0, 8))
+
+TOLERANCE = {"id": 0.02, "gm": 0.02, "gds": 0.05, "cgg": 0.05}
+
+
+def off_grid(value, grid):
+    return all(abs(value - line) > 1e-6 for line in grid)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return {device: tables.load(device, "tt", 27) for device in tables.DEVICES}
+
+
+@pytest.mark.parametrize("request_", list(POINTS), ids=lambda item: tables.table_name(*item))
+def test_lookup_agrees_with_ngspice(request_, tmp_path):
+    device, corner, temperature = request_
+    table = tables.load(device, corner, temperature)
+    points = [{"l": l, "vgs": vgs, "vds": vds, "vsb": vsb} for l, vgs, vds, vsb in POINTS[request_]]
+    for point in points:
+        assert off_grid(point["l"], tables.LENGTHS)
+        assert off_grid(point["vgs"], tables.GATE)
+        assert off_grid(point["vds"], tables.DRAIN)
+        assert off_grid(point["vsb"], tables.BODY)
+
+    measured = operating.operating_points(device, corner, temperature, points, tmp_path)
+    for point, found, (least, most) in zip(points, measured, INVERSION):
+        assert least < found["gm"] / found["id"] < most, (point, found)
+        for name, tolerance in TOLERANCE.items():
+            looked = table.look(name, point["l"], point["vds"], point["vsb"], vgs=point["vgs"])
+            assert looked == pytest.approx(found[name], rel=tolerance), (name, point)
+
+
+# ----------------------------------------------------------------------------
+# Ratio lookups
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+@pytest.mark.parametrize("ratio", [6.0, 12.0, 18.0, 24.0])
+def test_ratio_round_trip(typical, device, ratio):
+    table = typical[device]
+    density = table.look("id/w", 1.0, 0.9, 0.0, at=("gm/id", ratio))
+    vgs = table.vgs_at("id/w", density, 1.0, 0.9, 0.0)
+    assert table.look("gm/id", 1.0, 0.9, 0.0, vgs=vgs) == pytest.approx(ratio, rel=0.01)
+
+
+def test_named_ratios_follow_their_definitions(typical):
+    table = typical["nfet_01v8"]
+    found = {name: table.look(name, 2.0, 0.9, 0.2, vgs=0.7)
+             for name in ("id", "gm", "gds", "cgg", "ft", "vdsat", "id/w", "cgg/w", "gm/gds")}
+    assert found["ft"] == pytest.approx(found["gm"] / (2 * math.pi * found["cgg"]), rel=1e-9)
+    assert found["vdsat"] == pytest.approx(2 * found["id"] / found["gm"], rel=1e-9)
+    assert found["id/w"] == pytest.approx(found["id"] / tables.FINGER_WIDTH, rel=1e-9)
+    assert found["cgg/w"] == pytest.approx(found["cgg"] / tables.FINGER_WIDTH, rel=1e-9)
+    assert found["gm/gds"] == pytest.approx(found["gm"] / found["gds"], rel=1e-9)
+
+
+def test_density_rises_with_vgs(typical):
+    table = typical["pfet_01v8"]
+    _, density = table.curve("id/w", 1.0, 0.9, 0.0)
+    assert np.all(np.diff(density) > 0)
+
+
+def test_local_pchip_matches_the_whole_grid(typical):
+    from scipy.interpolate import RegularGridInterpolator
+
+    table = typical["nfet_01v8"]
+    whole = RegularGridInterpolator(table._axes, table._stacked.astype(float), method="pchip")
+    generator = np.random.default_rng(3)
+    points = [(math.log(0.15), 0.0, 0.05), (math.log(20), 0.9, 1.8), (math.log(4.1), 0.85, 1.77)]
+    points += [(math.log(generator.uniform(0.15, 20)), generator.uniform(0, 0.9),
+                generator.uniform(0.05, 1.8)) for _ in range(5)]
+    for point in points:
+        assert np.allclose(table._across(point), whole([point])[0], rtol=0, atol=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Crossing choice, on a table made up here
+# ----------------------------------------------------------------------------
+
+def made_up_table(vth_of_vgs):
+    grid = {"l": [0.5, 1.0, 2.0, 4.0], "vsb": [0.0, 0.2, 0.4, 0.6],
+            "vds": [0.3, 0.6, 0.9, 1.2], "vgs": [round(0.1 * step, 3) for step in range(19)]}
+    shape = (4, 4, 4, 19)
+    gate = np.broadcast_to(np.array(grid["vgs"]), shape)
+    arrays = {name: np.full(shape, 1e-15) for name in tables.QUANTITIES}
+    arrays["id"] = 1e-9 * np.exp(gate / 0.1)
+    arrays["gm"] = arrays["id"] / 0.1
+    arrays["gds"] = arrays["id"] / 10
+    arrays["vth"] = vth_of_vgs(gate)
+    record = {"finger_width": 1.0, "grid": grid}
+    return tables.Table(record, arrays)
+
+
+@pytest.mark.parametrize("shape, low, high", [
+    (lambda vgs: (vgs - 0.9) ** 2, 0.7, 1.1),
+    (lambda vgs: 0.2 - (vgs - 0.9) ** 2, 0.7, 1.1),
+])
+def test_vgs_at_takes_the_highest_crossing(shape, low, high):
+    table = made_up_table(shape)
+    target = float(shape(np.array(high)))
+    assert table.vgs_at("vth", target, 1.0, 0.6, 0.2) == pytest.approx(high, abs=1e-6)
+    assert table.vgs_at("vth", target, 1.0, 0.6, 0.2) != pytest.approx(low, abs=1e-3)
+
+
+def test_vgs_at_finds_an_exact_grid_value():
+    table = made_up_table(lambda vgs: vgs)
+    assert table.vgs_at("vth", 1.5, 1.0, 0.6, 0.2) == pytest.approx(1.5, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, l, vds, vsb, vgs", [
+    ("id", 25.0, 0.9, 0.0, 0.6),
+    ("id", 0.1, 0.9, 0.0, 0.6),
+    ("id", 1.0, 0.01, 0.0, 0.6),
+    ("id", 1.0, 1.85, 0.0, 0.6),
+    ("id", 1.0, 0.9, 1.0, 0.6),
+    ("id", 1.0, 0.9, -0.1, 0.6),
+    ("id", 1.0, 0.9, 0.0, 1.9),
+    ("id", 1.0, 0.9, 0.0, -0.05),
+    ("id", 1.0, float("nan"), 0.0, 0.6),
+])
+def test_point_outside_the_grid_fails(typical, name, l, vds, vsb, vgs):
+    with pytest.raises(tables.GridError, match="outside the grid|not a number"):
+        typical["nfet_01v8"].look(name, l, vds, vsb, vgs=vgs)
+
+
+@pytest.mark.parametrize("ratio, value", [("gm/id", 40.0), ("gm/id", 0.5), ("id/w", 1.0)])
+def test_ratio_out_of_reach_fails(typical, ratio, value):
+    with pytest.raises(tables.RatioError, match="not reached"):
+        typical["nfet_01v8"].look("vgs", 1.0, 0.9, 0.0, at=(ratio, value))
+
+
+def test_unknown_quantity_fails(typical):
+    with pytest.raises(tables.TableError, match="unknown quantity"):
+        typical["nfet_01v8"].look("gain", 1.0, 0.9, 0.0, vgs=0.6)
+
+
+def test_lookup_needs_one_of_vgs_and_at(typical):
+    with pytest.raises(tables.TableError, match="exactly one"):
+        typical["nfet_01v8"].look("id", 1.0, 0.9, 0.0)
+    with pytest.raises(tables.TableError, match="exactly one"):
+        typical["nfet_01v8"].look("id", 1.0, 0.9, 0.0, vgs=0.6, at=("gm/id", 10))
+
+
+@pytest.mark.parametrize("device, corner, temperature, message", [
+    ("nfet_01v8", "tt", -40, "no table of tt at -40 C"),
+    ("nfet_01v8", "ss", 125, "no table of ss at 125 C"),
+    ("nfet_01v8", "xx", 27, "unknown process corner"),
+    ("nfet_01v8_lvt", "tt", 27, "unknown device"),
+])
+def test_missing_corner_or_temperature_fails_and_writes_nothing(tmp_path, device, corner,
+                                                                temperature, message):
+    with pytest.raises(tables.TableError, match=message):
+        tables.build(device, corner, temperature, folder=tmp_path)
+    with pytest.raises(tables.TableError, match=message):
+        tables.load(device, corner, temperature, folder=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_made_up_kit_fails_and_writes_nothing(tmp_path):
+    with pytest.raises(tables.TableError, match="no kit nokit"):
+        tables.build("nfet_01v8", "tt", 27, folder=tmp_path, kit="nokit")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_sweep_writes_no_table(tmp_path, monkeypatch):
+    broken = "* broken sweep\nvg g 0 0\nxm1 d g 0 0 no_such_device w=1 l=1\n.dc vg 0 1 0.1\n.end\n"
+    monkeypatch.setattr(tables, "sweep_deck", lambda record: broken)
+    with pytest.raises(tables.TableError):
+        tables.build("nfet_01v8", "tt", 27, folder=tmp_path / "tables", work=tmp_path / "run")
+    assert not (tmp_path / "tables").exists() or list((tmp_path / "tables").iterdir()) == []
+
+
+def copy_table(tmp_path, change=None, arrays_change=None):
+    source = tables.FOLDER / f"{tables.table_name('nfet_01v8', 'tt', 27)}.npz"
+    with np.load(source, allow_pickle=False) as data:
+        record = json.loads(str(data["record"]))
+        arrays = {name: np.array(data[name]) for name in tables.QUANTITIES}
+    if change:
+        change(record)
+    if arrays_change:
+        arrays_change(arrays)
+    target = tmp_path / source.name
+    with open(target, "wb") as stream:
+        np.savez(stream, record=np.array(json.dumps(record)), **arrays)
+    return target
+
+
+def test_copied_table_loads(tmp_path):
+    copy_table(tmp_path)
+    assert tables.load("nfet_01v8", "tt", 27, folder=tmp_path).width == tables.FINGER_WIDTH
+
+
+def test_truncated_table_fails(tmp_path):
+    path = tmp_path / f"{tables.table_name('nfet_01v8', 'tt', 27)}.npz"
+    whole = (tables.FOLDER / path.name).read_bytes()
+    path.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(tables.TableError, match="unreadable"):
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / f"{tables.table_name('nfet_01v8', 'tt', 27)}.npz"
+    path.write_bytes(b"this is not a table\n" * 100)
+    with pytest.raises(tables.TableError, match="unreadable"):
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no table"):
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arrays: arrays.pop("gds"), "has no gds"),
+    (lambda arrays: arrays.update(gm=arrays["gm"][:, :, :, :10]), "shape"),
+    (lambda arrays: arrays["cgg"].__setitem__((0, 0, 0, 0), np.nan), "not finite"),
+    (lambda arrays: arrays["id"].__setitem__((0, 0, 0, 0), -1e-9), "must stay positive"),
+])
+def test_garbled_arrays_fail(tmp_path, change, message):
+    copy_table(tmp_path, arrays_change=change)
+    with pytest.raises(tables.TableError, match=message):
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.update(finger_width=1.0),
+    lambda record: record.update(temperature=-40),
+    lambda record: record.update(corner="ss"),
+    lambda record: record.update(device="sky130_fd_pr__pfet_01v8"),
+    lambda record: record["grid"]["l"].__setitem__(0, 0.16),
+    lambda record: record["models"][4].__setitem__(1, record["models"][4][1] + 1),
+    lambda record: record["models"][0].__setitem__(0, "/elsewhere/parameters_fet_tt.spice"),
+    lambda record: record.update(format=tables.FORMAT + 1),
+], ids=["width", "temperature", "corner", "device", "grid", "model_time", "model_path", "format"])
+def test_record_that_does_not_match_is_refused(tmp_path, change):
+    copy_table(tmp_path, change=change)
+    with pytest.raises(tables.TableError, match="was built for"):
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+def test_other_finger_width_is_refused():
+    with pytest.raises(tables.TableError, match="was built for finger_width"):
+        tables.load("nfet_01v8", "tt", 27, width=1.0)
+
+
+# ----------------------------------------------------------------------------
+# Command line and charts
+# ----------------------------------------------------------------------------
+
+def test_command_reports_progress(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "swegm", "tables", "--folder",
+                             str(tables.FOLDER)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert f"{len(tables.every_table())} of {len(tables.every_table())} current" in result.stdout
+
+
+def test_command_without_the_kit_fails_in_one_line(tmp_path):
+    folder = tmp_path / "tables"
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "swegm", "tables", "--folder", str(folder)],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == [
+        f"swegm tables: no kit sky130A under PDK_ROOT ({tmp_path})"]
+    assert not folder.exists()
+
+
+def test_command_refuses_zero_jobs(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "swegm", "tables", "--folder",
+                             str(tmp_path), "-j", "0"], capture_output=True, text=True)
+    assert result.returncode != 0 and "--jobs" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_charts_are_written(tmp_path):
+    from swegm import charts
+
+    written = charts.write_all(tables.FOLDER, tmp_path)
+    assert len(written) == 3 * len(tables.DEVICES)
+    for path in written:
+        assert path.suffix == ".svg" and "<svg" in path.read_text()[:2000]
+
+
+def test_every_corner_of_the_specification_has_a_table():
+    from swegm import spice
+
+    held = set((corner, temperature) for _, corner, temperature in tables.every_table())
+    for process, _, temperature, _, _ in spice.CORNERS.values():
+        assert (process, temperature) in held
+    crossings = {("ff", 85), ("sf", -40), ("sf", 85), ("fs", -40), ("fs", 85)}
+    assert crossings <= held

@@ -11,9 +11,15 @@ The project is built and checked with the two commands below, run from the root 
 | Command | Action |
 |---|---|
 | `make` | builds every netlist and layout and runs sign-off |
-| `make test` | runs the tests, which CI runs through `.ci/run` |
+| `make test` | builds the gm/ID tables and runs the tests, which CI runs through `.ci/run` |
 
-The first run of either command creates a Python environment in `build/venv` from `requirements.txt`. Everything that is built is placed under `build/` and is never committed.
+The first run of either command creates a Python environment in `build/venv` from `requirements.txt`. Everything that is built is placed under `build/` and is never committed. The targets below are used while sizing.
+
+| Command | Action |
+|---|---|
+| `make tables` | builds the gm/ID tables that are missing or out of date into `build/tables` (`python -m swegm tables`) |
+| `make charts` | draws the gm/ID charts at tt as SVG into `build/charts` |
+| `make bench-tables` | rebuilds every table and prints the build time, the lookup time, the finger-width spread and the lookup error against ngspice |
 
 ## 3 Tools
 
@@ -25,6 +31,7 @@ The project needs the tools below on `PATH`. The versions are those the project 
 | Magic | 8.3.629 | layout from generated Tcl, extraction |
 | Netgen | 1.5.321 | LVS |
 | KLayout | 0.30.8 | GDS checks, and the guard-ring check through its Python module from `requirements.txt` |
+| Matplotlib | 3.11.2 | gm/ID charts, installed from `requirements.txt` |
 | Python | 3.11 | layout writer, checks and tests |
 | `signoff` | installed on the machine | sign-off of the configurations in `signoff/` |
 
@@ -36,7 +43,7 @@ The repository is organised in the folders below.
 
 | Folder | Contents |
 |---|---|
-| `swegm` | Python package with the layout writer, measurements and simulation runs (the sizer is planned) |
+| `swegm` | Python package with the gm/ID tables, the layout writer, measurements and simulation runs (the equations and the sizer are planned) |
 | `design` | the netlist of each cell (sizes and xschem views are planned) |
 | `verilog` | the phase sequencer `sh_phases` and its Icarus testbench (planned) |
 | `benches` | sign-off testbenches |
@@ -60,3 +67,22 @@ The figures below are those of the OTA `sh_ota` after extraction (parasitics R a
 | Bounding box | 94.4 um x 195.3 um, 18438 um2 | | none on the OTA alone |
 
 The offset row meets its limit only by the draw of its 40 fixed-seed samples. The end dummies added to every matched row put eight more devices into the extracted netlist, which changed the samples but not the circuit, and the 40-sample sigma moved from 0.294 mV to 0.229 mV. A run of 300 samples (`signoff sim signoff/sample_hold.toml ota --corner tt --samples 300`, 2026-12-25) gives a sigma of 0.289 mV, which misses the row. The missed and unmet figures are listed in `signoff/pending` with their reasons, and doc/design_review.rst gives the design review of the plan and the status of each finding.
+
+## 6 gm/ID tables
+
+The sizer reads gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, which `make tables` builds by ngspice DC sweeps of the kit's combined models. There is one table per device, process corner and temperature (tt at 27 C, and ss, ff, sf and fs at -40, 27 and 85 C), 26 in all, stored in numpy's binary format. Each table records the kit, device, corner, temperature, finger width, grid and the path and modification time of every model file, and a lookup refuses a table whose record differs from the request.
+
+The grid is given in the table below. PMOS values are stored with positive voltages and currents.
+
+| Axis | Values |
+|---|---|
+| L | 39 lengths from 0.15 to 20 um, denser below 1 um and at the kit's bin edges |
+| VGS | 0 to 1.8 V in 25 mV steps |
+| VDS | 0.05 to 1.8 V in 50 mV steps |
+| VSB | 0, 0.2, 0.4, 0.6 and 0.9 V |
+
+Each point holds ID, gm, gds, gmb, VTH and the capacitances Cgg, Cgs, Cgd, Cdd and Css of one 10 um finger (nf = 1), in the kit's widest width bin, with 0.29 um of contacted diffusion on each side. The capacitances include overlap and, for Cdd and Css, the junction, so Cgg equals the gate capacitance of an AC analysis. Lookups interpolate with scipy's pchip, in log L, with ID, gm and gds as logarithms. A point outside the grid, or a ratio that is not reached at that L, VDS and VSB, raises an error.
+
+The kit bins its models by finger width, so ID/W depends on the finger. At L = 1 um and VDS = 0.9 V at tt, a 1 um finger carries 11 to 18% less current per width than the 10 um finger of the tables in nfet_01v8, and 44 to 310% more in pfet_01v8, from gm/ID of 6 to 20 (`make bench-tables`, 2026-12-25). A device with narrower fingers must be looked up with this in mind.
+
+Between grid lengths, the kit's bins bend the curves, so lookups are less exact there than along the other axes. Against ngspice operating points at 200 random points a device at tt, gm/ID from 3 to 25, the largest error of ID was 2.3% and of gds 8.6% (pfet_01v8 at L = 0.52 um), with 95% of the points within 0.5% for ID and 2.7% for gds (`make bench-tables`, 2026-12-25). Lengths on the grid avoid this error.
