@@ -114,6 +114,13 @@ def every_table():
             for temperature in temperatures]
 
 
+def polarity(record):
+    for model, sign in DEVICES.values():
+        if model == record["device"]:
+            return sign
+    raise TableError(f"unknown device {record['device']!r} in a table record")
+
+
 def diffusion(width):
     area = round(CONTACTED_DIFFUSION * width, 6)
     perimeter = round(2 * (width + CONTACTED_DIFFUSION), 6)
@@ -157,7 +164,7 @@ def expected_record(device, corner, temperature, width=FINGER_WIDTH, kit=KIT):
 
 def sweep_deck(record):
     model = record["device"]
-    sign = 1 if "nfet" in model else -1
+    sign = polarity(record)
     devices = [{"name": f"xm{bulk}_{index}", "bulk": bulk, "length": length}
                for bulk in range(len(BODY)) for index, length in enumerate(LENGTHS)]
     return TEMPLATES.get_template("sweep.spice.j2").render(
@@ -201,7 +208,7 @@ def run_sweep(deck, folder, limit_seconds=600):
 
 def read_sweep(raw, record):
     model = record["device"]
-    sign = 1 if "nfet" in model else -1
+    sign = polarity(record)
     data = RawRead(str(raw), traces_to_read="*", verbose=False)
     traces = {}
     for name in data.get_trace_names():
@@ -213,7 +220,7 @@ def read_sweep(raw, record):
     def wave(name):
         if name not in traces:
             raise TableError(f"sweep of {model} has no trace {name}")
-        return np.real(np.asarray(data.get_trace(traces[name]).get_wave(), dtype=complex))
+        return np.asarray(data.get_trace(traces[name]).get_wave(), dtype=float)
 
     # inner sweep is VGS, outer is VDS
     shape = (len(DRAIN), len(GATE))
@@ -279,7 +286,7 @@ def build(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KI
     partial = folder / f".{name}.partial"
     with open(partial, "wb") as stream:
         np.savez(stream, record=np.array(json.dumps(record)),
-                 **{name: values.astype(np.float32) for name, values in arrays.items()})
+                 **{quantity: values.astype(np.float32) for quantity, values in arrays.items()})
     os.replace(partial, path)
     return path
 
