@@ -108,14 +108,21 @@ def run(deck_text, folder, limit_seconds=600):
     log = result.stdout + result.stderr
     (folder / "run.out").write_text(log)
 
-    # any error voids the run
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
-            raise SpiceError(f"ngspice: {line.strip()} (see {folder / 'run.out'})")
+    failed = log_error(log)
+    if failed:
+        raise SpiceError(f"ngspice: {failed} (see {folder / 'run.out'})")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} (see {folder / 'run.out'})")
     return figures(log)
+
+
+def log_error(log):
+    """The first line of an ngspice log that voids the run, or None."""
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
+            return line.strip()
+    return None
 
 
 def run_file(bench, cells, corner, folder, mismatch=False):

@@ -72,11 +72,6 @@ RELATIVE = {"gmb": "gm"}
 SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "vth",
          "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
-NAMED = {
-    "ft":    ("gm", "cgg"),
-    "vdsat": ("gm", "id"),
-}
-
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
     trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
@@ -195,10 +190,9 @@ def run_sweep(deck, folder, limit_seconds=600):
     for path in (folder / "sweep.log", folder / "sweep.exe.log"):
         if path.is_file():
             log += path.read_text(errors="replace")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
-            raise TableError(f"ngspice: {line.strip()} (see {folder})")
+    failed = spice.log_error(log)
+    if failed:
+        raise TableError(f"ngspice: {failed} (see {folder})")
     if status != 0:
         raise TableError(f"ngspice exited {status} (see {folder})")
     if not (folder / "sweep.raw").is_file():
@@ -429,16 +423,17 @@ class Table:
 
     # pchip is local, so four grid points a side give the values of the whole axis
     def _across(self, point):
-        axes, box = [], []
+        axes, box, inside = [], [], []
         for axis, value in zip(self._axes, point):
             value = min(max(value, axis[0]), axis[-1])
             index = int(np.searchsorted(axis, value, side="right")) - 1
             start = min(max(index - 1, 0), len(axis) - 4)
             axes.append(axis[start:start + 4])
             box.append(slice(start, start + 4))
+            inside.append(value)
         local = RegularGridInterpolator(axes, self._stacked[tuple(box)].astype(float),
                                         method="pchip")
-        return local([[min(max(value, axis[0]), axis[-1]) for axis, value in zip(axes, point)]])[0]
+        return local([inside])[0]
 
     def _quantities(self, l, vds, vsb, vgs):
         found = _backward(self._curve(l, vds, vsb)(vgs))
