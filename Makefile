@@ -15,7 +15,7 @@ CELLS := $(foreach dir,$(wildcard design/*),$(if $(wildcard $(dir)/$(notdir $(di
 # Load-check connections, PORT:NODE, in unity gain
 TIES = vdd:vdd vss:vss inp:inp inn:out out:out
 
-.PHONY: all venv netlist layout tables charts bench-tables signoff test pytest clean check-pdk
+.PHONY: all venv netlist layout tables charts bench-tables size signoff test pytest clean check-pdk
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -86,6 +86,15 @@ charts: tables
 # Rebuilds every table to time it.
 bench-tables: $(VENV) | check-pdk
 	$(PYTHON) -m swegm bench-tables
+
+# ----------------------------------------------------------------------------
+# Sizer
+# ----------------------------------------------------------------------------
+
+# Writes the nearest design when a budget cannot be met, with the budgets it
+# misses listed in the file.
+size: tables
+	$(PYTHON) -m swegm size --best
 
 # ----------------------------------------------------------------------------
 # Tests

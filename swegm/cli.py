@@ -5,12 +5,19 @@
 import argparse
 import sys
 
-from swegm import spice, tables
+from swegm import mismatch, passives, spice, tables
+from swegm.equations import EquationError
+from swegm.sizing import SizingError
 
 
 def tables_command(arguments):
-    seconds = tables.build_all(arguments.folder, arguments.jobs, arguments.force,
-                               report=lambda line: print(line, flush=True))
+    def report(line):
+        print(line, flush=True)
+
+    seconds = tables.build_all(arguments.folder, arguments.jobs, arguments.force, report=report)
+    for measurement in (mismatch, passives):
+        seconds += measurement.build_if_stale(arguments.folder, force=arguments.force,
+                                              report=report)
     print(f"tables: all current in {arguments.folder}, {seconds:.1f} s")
 
 
@@ -27,11 +34,30 @@ def bench_command(arguments):
     tables_bench.run(arguments.folder, arguments.jobs)
 
 
+def size_command(arguments):
+    from swegm import sizing
+
+    corners, rows = sizing.read_spec(arguments.spec)
+    budget = sizing.read_budget(arguments.budget, corners, rows)
+    models = sizing.Models(corners, arguments.tables)
+    design, found, missed = sizing.size(models, budget,
+                                        report=lambda line: print(line, flush=True))
+    names, details = sizing.unmet(missed)
+    if missed and not arguments.best:
+        raise sizing.SizingError(f"budget {', '.join(names)} cannot be met, the nearest "
+                                 f"design has {details}")
+    command = "python -m swegm size" + (" --best" if arguments.best else "")
+    text = sizing.render(design, found, missed, budget, models, command)
+    print(f"size: wrote {sizing.write(arguments.output, text)}")
+    if missed:
+        print(f"size: written with unmet budgets {', '.join(names)}: {details}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swegm")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("tables", help="build the gm/ID tables")
+    command = commands.add_parser("tables", help="build the gm/ID tables, mismatch and passives")
     command.add_argument("--folder", default=str(tables.FOLDER))
     command.add_argument("-j", "--jobs", type=int, default=None)
     command.add_argument("--force", action="store_true", help="rebuild current tables too")
@@ -47,12 +73,21 @@ def main(argv=None):
     command.add_argument("-j", "--jobs", type=int, default=None)
     command.set_defaults(action=bench_command)
 
+    command = commands.add_parser("size", help="size sh_ota and one bank")
+    command.add_argument("--spec", default="signoff/sample_hold.limits.toml")
+    command.add_argument("--budget", default="design/sample_hold/budget.toml")
+    command.add_argument("--output", default="design/sample_hold/sizes.toml")
+    command.add_argument("--tables", default=str(tables.FOLDER))
+    command.add_argument("--best", action="store_true",
+                         help="write the nearest design when a budget cannot be met")
+    command.set_defaults(action=size_command)
+
     arguments = parser.parse_args(argv)
     if getattr(arguments, "jobs", None) is not None and arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
         arguments.action(arguments)
-    except (tables.TableError, spice.SpiceError) as error:
+    except (tables.TableError, spice.SpiceError, SizingError, EquationError) as error:
         print(f"swegm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -54,7 +54,7 @@ CONTACTED_DIFFUSION = 0.29
 LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.22, 0.23, 0.25, 0.28, 0.3, 0.35, 0.4, 0.45,
            0.5, 0.55, 0.6, 0.65, 0.75, 0.85, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 3.5, 4, 4.25,
            4.5, 5, 6, 7, 8, 10, 12, 15, 20)
-BODY = (0.0, 0.2, 0.4, 0.6, 0.9)
+BODY = (0.0, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5)
 VGS_STEP = 0.025
 VDS_STEP = 0.05
 GATE = tuple(round(VGS_STEP * step, 6) for step in range(73))
@@ -454,6 +454,12 @@ class Table:
             return found[top] / found[bottom]
         known = ", ".join(QUANTITIES + ("vgs", "w", "ft", "vdsat"))
         raise TableError(f"unknown quantity {name!r}, use one of {known} or a ratio of two")
+
+    def point(self, l, vds, vsb, vgs):
+        """Every stored quantity of one finger at one bias."""
+        self._check(l, vds, vsb, vgs)
+        found = self._quantities(l, vds, vsb, vgs)
+        return {name: float(found[name]) for name in QUANTITIES}
 
     def look(self, name, l, vds, vsb=0.0, vgs=None, at=None):
         """A quantity or ratio at one VGS, or where another ratio takes a value."""

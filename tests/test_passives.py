@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# test_passives.py: resistor and MiM splits and the built passives record
+# ----------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from swegm import passives, tables
+
+
+@pytest.fixture(scope="module")
+def built():
+    return passives.load()
+
+
+def copy_record(tmp_path, change=None):
+    record = json.loads((tables.FOLDER / passives.NAME).read_text())
+    if change:
+        change(record)
+    (tmp_path / passives.NAME).write_text(json.dumps(record))
+
+
+# ----------------------------------------------------------------------------
+# Splits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1], ids=["short_first", "long_first"])
+def test_resistor_split_matches_a_hand_calculation(order):
+    # 74 kohm at 10 um and 737 kohm at 100 um: 663 kohm / 90 um, then 74 kohm - 10 um of it
+    per_um = 663e3 / 90
+    end = 74e3 - 10 * per_um
+    assert (per_um, end) == pytest.approx((7366.667, 333.333), abs=1e-3)
+    per_length, found_end = passives.split([10, 100][::order], [74e3, 737e3][::order])
+    assert per_length == pytest.approx(per_um * 1e6, rel=1e-9)
+    assert found_end == pytest.approx(end, rel=1e-9)
+
+
+def test_capacitor_split_matches_a_hand_calculation():
+    # 2 fF/um2 and 0.15 fF/um: 10 um square 200 + 6 fF, 20 um 800 + 12 fF, 30 um 1800 + 18 fF
+    sides = [(10, 10), (20, 20), (30, 30)]
+    per_area, per_perimeter = passives.plate(sides, [206e-15, 812e-15, 1818e-15])
+    assert per_area == pytest.approx(2e-3, rel=1e-9)
+    assert per_perimeter == pytest.approx(0.15e-15 * 1e6, rel=1e-9)
+
+
+def test_split_of_one_length_fails():
+    with pytest.raises(passives.PassivesError, match="two lengths"):
+        passives.split([10, 10], [74e3, 74e3])
+
+
+# ----------------------------------------------------------------------------
+# Built record
+# ----------------------------------------------------------------------------
+
+def test_figures_are_physical(built):
+    per_length, end = built.resistor("typical")
+    assert 5e3 < per_length * 1e-6 < 10e3
+    assert abs(end) < 0.01 * per_length * 100e-6
+    per_area, _ = built.capacitor("typical")
+    assert 1.5 < per_area * 1e3 < 2.5
+
+
+def test_corners_are_ordered(built):
+    assert built.resistor("low")[0] < built.resistor("typical")[0] < built.resistor("high")[0]
+    assert built.capacitor("low")[0] < built.capacitor("typical")[0] < built.capacitor("high")[0]
+
+
+@pytest.mark.parametrize("corner", passives.CORNERS)
+def test_helpers_return_the_measured_values(built, corner):
+    record = built.record
+    resistance = record["resistors"][corner]["resistance"][0]
+    for length, measured in zip(record["lengths"], resistance):
+        assert built.resistance(length, corner) == pytest.approx(measured, rel=1e-9)
+    for side, measured in zip(record["sides"], record["capacitors"][corner]["capacitance"]):
+        assert built.capacitance(side, side, corner) == pytest.approx(measured, rel=1e-3)
+
+
+# The kit's res_xhigh_po body holds no temperature coefficient in ngspice.
+@pytest.mark.parametrize("corner", passives.CORNERS)
+def test_resistor_does_not_follow_temperature(built, corner):
+    record = built.record
+    assert record["temperatures"] == [27, -40, 85]
+    nominal = record["resistors"][corner]["resistance"][0]
+    for resistance in record["resistors"][corner]["resistance"][1:]:
+        for value, reference in zip(resistance, nominal):
+            assert value == pytest.approx(reference, rel=1e-3)
+
+
+def test_unknown_corner_fails(built):
+    with pytest.raises(passives.PassivesError, match="unknown corner"):
+        built.resistor("nominal")
+
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+def test_missing_record_fails_in_one_line(tmp_path):
+    message = "no passives record.*build it with make tables"
+    with pytest.raises(passives.PassivesError, match=message) as error:
+        passives.load(tmp_path)
+    assert "\n" not in str(error.value)
+    assert not passives.current(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["{\"format\": 1, \"kit\"", "not a record\n" * 20, "[1, 2]"])
+def test_garbled_record_fails_in_one_line(tmp_path, text):
+    (tmp_path / passives.NAME).write_text(text)
+    with pytest.raises(passives.PassivesError, match="rebuild it with make tables") as error:
+        passives.load(tmp_path)
+    assert "\n" not in str(error.value)
+
+
+def test_copied_record_loads(tmp_path):
+    copy_record(tmp_path)
+    assert passives.load(tmp_path).resistor("typical")[0] > 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.update(kit="nokit"),
+    lambda record: record["models"]["high"][1].__setitem__(1, record["models"]["high"][1][1] + 1),
+    lambda record: record.update(lengths=[10.0, 50.0]),
+    lambda record: record.update(format=passives.FORMAT + 1),
+], ids=["kit", "model_time", "lengths", "format"])
+def test_stale_record_fails(tmp_path, change):
+    copy_record(tmp_path, change)
+    with pytest.raises(passives.PassivesError, match="was built for.*rebuild it with make tables"):
+        passives.load(tmp_path)
+
+
+def test_record_without_a_corner_fails(tmp_path):
+    copy_record(tmp_path, lambda record: record["capacitors"].pop("low"))
+    with pytest.raises(passives.PassivesError, match="lacks 'low'"):
+        passives.load(tmp_path)
+
+
+def test_made_up_kit_fails_and_writes_nothing(tmp_path):
+    with pytest.raises(passives.PassivesError, match="no kit nokit"):
+        passives.build(tmp_path, kit="nokit")
+    with pytest.raises(passives.PassivesError, match="no kit nokit"):
+        passives.load(tmp_path, kit="nokit")
+    assert list(tmp_path.iterdir()) == []

@@ -1,0 +1,295 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py: sizer inputs, worst corners, budgets and sizes
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from swegm import cli, sizing, tables
+
+SPEC = Path("signoff/sample_hold.limits.toml")
+BUDGET = Path("design/sample_hold/budget.toml")
+SIZES = Path("design/sample_hold/sizes.toml")
+COMMAND = "python -m swegm size --best"
+
+
+@pytest.fixture(scope="session")
+def models():
+    corners, _ = sizing.read_spec(SPEC)
+    return sizing.Models(corners)
+
+
+@pytest.fixture(scope="session")
+def budget(models):
+    _, rows = sizing.read_spec(SPEC)
+    return sizing.read_budget(BUDGET, models.corners, rows)
+
+
+# The whole search, run once for every test that needs its result
+@pytest.fixture(scope="session")
+def sized(models, budget):
+    return sizing.size(models, budget)
+
+
+# ----------------------------------------------------------------------------
+# Bad specification or budget
+# ----------------------------------------------------------------------------
+
+def _edit(source, old, new, target):
+    text = source.read_text()
+    assert old in text, f"{old!r} not in {source}"
+    target.write_text(text.replace(old, new, 1))
+    return target
+
+
+SPEC_CASES = {
+    "wrong kit":        ('kit  = "sky130"', 'kit  = "nokit"', "unknown kit 'nokit'"),
+    "unknown corner":   ("temp    = 85\nres     = \"high\"", "temp    = 125\nres     = \"high\"",
+                         "unknown corner"),
+    "missing supply":   ("vdd     = 1.71\ntemp    = 85", "temp    = 85", "vdd is missing"),
+    "negative supply":  ("vdd     = 1.80", "vdd     = -1.80", "must be positive"),
+    "missing limit":    ("max    = 2000\n", "\n", "max is missing"),
+    "garbled":          ("[[corner]]", "[[corner]", "is not TOML"),
+}
+
+BUDGET_CASES = {
+    "missing value":    ("load_pf              = 1.2", "", "load_pf is missing"),
+    "negative value":   ("settling_ns          = 2000", "settling_ns          = -2000",
+                         "must be positive"),
+    "not a number":     ("noise_uv             = 150", 'noise_uv             = "150"',
+                         "is not a number"),
+    "looser hold":      ("total_mv             = 1.95", "total_mv             = 2.05",
+                         "hold_error.total_mv = 2.05 is looser than the locked hold_error"),
+    "looser gain":      ("gain_db              = 64.7", "gain_db              = 59.9",
+                         "gain_db = 59.9 is looser than the locked ota_gain"),
+    "looser settling":  ("settling_ns          = 2000", "settling_ns          = 2001",
+                         "settling_ns = 2001 is looser"),
+    "looser noise":     ("noise_uv             = 150", "noise_uv             = 151",
+                         "noise_uv = 151 is looser"),
+    "looser current":   ("supply_current_ua    = 10", "supply_current_ua    = 10.5",
+                         "supply_current_ua = 10.5 is looser"),
+    "parts over total": ("pedestal_mv          = 0.25", "pedestal_mv          = 0.3",
+                         "parts add up to 2 mV"),
+    "unknown corner":   ('tracking_corner      = "slow_cold"', 'tracking_corner      = "slow_warm"',
+                         "tracking_corner = 'slow_warm' is an unknown corner"),
+}
+
+
+def _run_size(tmp_path, capsys, *extra):
+    output = tmp_path / "sizes.toml"
+    status = cli.main(["size", "--output", str(output), *extra])
+    error = capsys.readouterr().err.strip().splitlines()
+    return status, error, output
+
+
+@pytest.mark.parametrize("case", SPEC_CASES)
+def test_bad_specification_fails_in_one_line(case, tmp_path, capsys):
+    old, new, message = SPEC_CASES[case]
+    spec = _edit(SPEC, old, new, tmp_path / "limits.toml")
+    status, error, output = _run_size(tmp_path, capsys, "--spec", str(spec))
+    assert status == 1
+    assert len(error) == 1 and error[0].startswith("swegm size: ")
+    assert message in error[0]
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("case", BUDGET_CASES)
+def test_bad_budget_fails_in_one_line(case, tmp_path, capsys):
+    old, new, message = BUDGET_CASES[case]
+    budget = _edit(BUDGET, old, new, tmp_path / "budget.toml")
+    status, error, output = _run_size(tmp_path, capsys, "--budget", str(budget))
+    assert status == 1
+    assert len(error) == 1 and error[0].startswith("swegm size: ")
+    assert message in error[0]
+    assert not output.exists()
+
+
+def test_missing_spec_and_budget_fail(tmp_path, capsys):
+    for option in ("--spec", "--budget"):
+        status, error, output = _run_size(tmp_path, capsys, option, str(tmp_path / "none.toml"))
+        assert status == 1 and len(error) == 1 and "none.toml" in error[0]
+        assert not output.exists()
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for name in ("mismatch.json", "passives.json"):
+        (folder / name).write_bytes((tables.FOLDER / name).read_bytes())
+    status, error, output = _run_size(tmp_path, capsys, "--tables", str(folder))
+    assert status == 1 and len(error) == 1
+    assert "no table" in error[0] and "make tables" in error[0]
+    assert not output.exists()
+
+
+def test_missing_mismatch_record_fails(tmp_path, capsys):
+    status, error, output = _run_size(tmp_path, capsys, "--tables", str(tmp_path))
+    assert status == 1 and len(error) == 1 and "make tables" in error[0]
+    assert not output.exists()
+
+
+# ----------------------------------------------------------------------------
+# Worst corners and ranking
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, sense, corner", [
+    ({"tt": 1.0, "slow_cold": 2.0}, "max", "slow_cold"),
+    ({"tt": 2.0, "slow_cold": 1.0}, "max", "tt"),
+    ({"tt": 1.0, "slow_cold": 2.0}, "min", "tt"),
+    ({"tt": 2.0, "slow_cold": 1.0}, "min", "slow_cold"),
+])
+def test_worst_corner_in_both_orders(values, sense, corner):
+    assert sizing.worst(values, sense) == (corner, values[corner])
+
+
+@pytest.mark.parametrize("values, sense", [
+    ({}, "max"), ({"tt": math.nan}, "max"), ({"tt": "1"}, "min"), ({"tt": 1.0}, "largest")])
+def test_worst_corner_refuses_bad_input(values, sense):
+    with pytest.raises(sizing.SizingError):
+        sizing.worst(values, sense)
+
+
+def test_shortfall_ranks_fewer_and_smaller_misses_first():
+    small = [("settling_ns", "tt", 2100.0, 2000.0)]
+    large = [("settling_ns", "tt", 4000.0, 2000.0)]
+    two = [("settling_ns", "tt", 2001.0, 2000.0), ("noise_uv", "tt", 151.0, 150.0)]
+    assert sizing.shortfall(small) < sizing.shortfall(large)
+    assert sizing.shortfall(large) < sizing.shortfall(two)
+    assert sorted([large, small], key=sizing.shortfall)[0] is small
+    assert sorted([small, large], key=sizing.shortfall)[0] is small
+
+
+def test_margin_short_by_a_tenth_counts_as_much_as_current_over_by_a_tenth():
+    margin = [("phase_margin_deg", "slow_cold", 54.0, 60.0)]
+    current = [("supply_current_ua", "fast_hot", 11.0, 10.0)]
+    assert sizing.shortfall(margin) == pytest.approx(sizing.shortfall(current))
+
+
+# ----------------------------------------------------------------------------
+# Budgets just past the design's figures
+# ----------------------------------------------------------------------------
+
+def _slack(budget):
+    """A budget that every figure meets, to tighten one entry at a time."""
+    loose = copy.deepcopy(budget)
+    loose.limits.update({"gain_db": -1e9, "phase_margin_deg": -1e9, "settling_ns": 1e12,
+                         "noise_uv": 1e12, "supply_current_ua": 1e12,
+                         "ota_gate_area_um2": 1e12, "capacitor_area_um2": 1e12})
+    loose.hold.update({key: 1e12 for key in loose.hold})
+    return loose
+
+
+def _set(budget, name, value):
+    if name.startswith("hold_error."):
+        budget.hold[name.split(".", 1)[1]] = value
+    else:
+        budget.limits[name] = value
+
+
+BUDGETED = [check[0] for check in sizing.CHECKS if check[0] != "fold_current"]
+
+
+@pytest.mark.parametrize("name", BUDGETED)
+def test_budget_just_past_the_figure_fails_with_its_name(name, sized, budget):
+    design, found, _ = sized
+    figure, sense = {check[0]: (check[1], check[2]) for check in sizing.CHECKS}[name]
+    _, value = sizing.worst({corner: figure(figures, budget) for corner, figures in found.items()},
+                            sense)
+    if not math.isfinite(value) or value == 0:
+        pytest.fail(f"{name} has no finite figure ({value}) to set a budget beside")
+    tighter = 1e-3 if sense == "max" else -1e-3
+    past, inside = _slack(budget), _slack(budget)
+    _set(past, name, value * (1 - tighter) if value > 0 else value * (1 + tighter))
+    _set(inside, name, value * (1 + tighter) if value > 0 else value * (1 - tighter))
+    with pytest.raises(sizing.BudgetError) as caught:
+        sizing.check(design, found, past)
+    assert caught.value.budget == name
+    assert f"budget {name} is not met" in str(caught.value)
+    sizing.check(design, found, inside)
+
+
+@pytest.mark.parametrize("name, index", [("ota_gate_area_um2", 0), ("capacitor_area_um2", 1)])
+def test_area_budget_just_past_fails_with_its_name(name, index, sized, budget):
+    design, found, _ = sized
+    value = sizing.area(design, budget)[index]
+    past, inside = _slack(budget), _slack(budget)
+    past.limits[name] = value * 0.999
+    inside.limits[name] = value * 1.001
+    with pytest.raises(sizing.BudgetError) as caught:
+        sizing.check(design, found, past)
+    assert caught.value.budget == name
+    sizing.check(design, found, inside)
+
+
+def test_unmet_budget_stops_the_sizer_without_writing(sized, tmp_path, capsys, monkeypatch):
+    design, found, missed = sized
+    monkeypatch.setattr(sizing, "size", lambda *arguments, **options: sized)
+    status, error, output = _run_size(tmp_path, capsys)
+    if missed:
+        names, _ = sizing.unmet(missed)
+        assert status == 1 and len(error) == 1
+        assert error[0].startswith(f"swegm size: budget {', '.join(names)} cannot be met")
+        assert not output.exists()
+    else:
+        assert status == 0 and output.is_file()
+
+
+# ----------------------------------------------------------------------------
+# Sizes on the specification
+# ----------------------------------------------------------------------------
+
+def _on_grid(value):
+    return abs(value / sizing.GRID - round(value / sizing.GRID)) < 1e-6
+
+
+def test_sizes_lie_on_the_grid_and_in_the_tables(sized):
+    design, found, _ = sized
+    lengths = (tables.LENGTHS[0], tables.LENGTHS[-1])
+    parts = dict(design.devices)
+    for name, switch in design.switches.items():
+        for kind in ("n", "p"):
+            if switch.get(kind) is not None:
+                parts[f"{name}.{kind}"] = switch[kind]
+    for name, part in parts.items():
+        assert _on_grid(part.finger) and _on_grid(part.l), name
+        assert lengths[0] <= part.l <= lengths[1], name
+        assert part.finger >= sizing.FINGER_MIN, name
+    for name, length in design.resistors.items():
+        assert length > 1 and _on_grid(length), name
+    for corner, figures in found.items():
+        for role, point in figures["operating"]["points"].items():
+            assert tables.DRAIN[0] <= point["vds"] <= tables.DRAIN[-1], (corner, role)
+            assert 0 <= point["vsb"] <= tables.BODY[-1], (corner, role)
+
+
+def test_every_figure_meets_its_budget_or_the_sizer_names_it(sized, budget):
+    design, found, missed = sized
+    assert set(found) == set(sizing.read_spec(SPEC)[0])
+    listed = sizing.misses(design, found, budget)
+    assert listed == missed
+    if missed:
+        names, details = sizing.unmet(missed)
+        for name in names:
+            assert name in details
+        with pytest.raises(sizing.BudgetError):
+            sizing.check(design, found, budget)
+    else:
+        sizing.check(design, found, budget)
+
+
+def test_committed_sizes_are_those_the_sizer_writes(sized, models, budget):
+    design, found, missed = sized
+    text = sizing.render(design, found, missed, budget, models, COMMAND)
+    assert SIZES.read_text() == text, "rerun python -m swegm size --best and commit the file"
+    first = text.splitlines()[0]
+    assert first.startswith("# Generated by") and COMMAND in first
+    written = tomllib.loads(text)
+    assert written["sizer"]["meets_every_budget"] == (not missed)
+    for name in ("xm1", "xm2", "xmf1", "xmc1", "xmnc1", "xmm1", "xmt", "xmb1", "xms3"):
+        assert {"model", "w", "l", "nf"} <= set(written["devices"][name])
+    assert re.fullmatch(r"[a-z_]+", written["expected"]["settling_ns"]["corner"])

@@ -20,6 +20,7 @@ The first run of either command creates a Python environment in `build/venv` fro
 | `make tables` | builds the gm/ID tables that are missing or out of date into `build/tables` (`python -m swegm tables`) |
 | `make charts` | draws the gm/ID charts at tt as SVG into `build/charts` |
 | `make bench-tables` | rebuilds every table and prints the build time, the lookup time, the finger-width spread and the lookup error against ngspice |
+| `make size` | sizes sh_ota and one bank into `design/sample_hold/sizes.toml` (`python -m swegm size --best`) |
 
 ## 3 Tools
 
@@ -79,10 +80,42 @@ The grid is given in the table below. PMOS values are stored with positive volta
 | L | 39 lengths from 0.15 to 20 um, denser below 1 um and at the kit's bin edges |
 | VGS | 0 to 1.8 V in 25 mV steps |
 | VDS | 0.05 to 1.8 V in 50 mV steps |
-| VSB | 0, 0.2, 0.4, 0.6 and 0.9 V |
+| VSB | 0, 0.2, 0.4, 0.6, 0.9, 1.2 and 1.5 V |
 
 Each point holds ID, gm, gds, gmb, VTH and the capacitances Cgg, Cgs, Cgd, Cdd and Css of one 10 um finger (nf = 1), in the kit's widest width bin, with 0.29 um of contacted diffusion on each side. The capacitances include overlap and, for Cdd and Css, the junction, so Cgg equals the gate capacitance of an AC analysis. Lookups interpolate with scipy's pchip, in log L, with ID, gm and gds as logarithms. A point outside the grid, or a ratio that is not reached at that L, VDS and VSB, raises an error.
 
 The kit bins its models by finger width, so ID/W depends on the finger. At L = 1 um and VDS = 0.9 V at tt, a 1 um finger carries 11 to 18% less current per width than the 10 um finger of the tables in nfet_01v8, and 44 to 310% more in pfet_01v8, from gm/ID of 6 to 20 (`make bench-tables`, 2026-12-25). A device with narrower fingers must be looked up with this in mind.
 
-Between grid lengths, the kit's bins bend the curves, so lookups are less exact there than along the other axes. Against ngspice operating points at 200 random points a device at tt, gm/ID from 3 to 25, the largest error of ID was 2.3% and of gds 8.6% (pfet_01v8 at L = 0.52 um), with 95% of the points within 0.5% for ID and 2.7% for gds (`make bench-tables`, 2026-12-25). Lengths on the grid avoid this error.
+Between grid lengths, the kit's bins bend the curves, so lookups are less exact there than along the other axes. Against ngspice operating points at 200 random points a device at tt, gm/ID from 3 to 25, the largest error of ID was 2.2% (nfet_01v8 at L = 0.265 um) and of gds 8.4% (pfet_01v8 at L = 0.52 um), with 95% of the points within 0.5% for ID and 2.6% for gds (`make bench-tables`, 2026-12-25, after the VSB axis was extended to 1.5 V). The 26 tables then took 58 s to build on 8 cores. Lengths on the grid avoid this error.
+
+After the tables, `make tables` writes `build/tables/mismatch.json`, the Pelgrom coefficients at tt and 27 C from a fixed-seed ngspice Monte Carlo of 500 pairs at each of W/L 10/1, 20/5 and 40/20 um, all at 0.1 uA per square. It gives A_VGS of 4.86 mV um for nfet_01v8 and 8.04 mV um for pfet_01v8, and 11.2 and 14.4 % um for the current ratio, within 7% of gm/ID times A_VGS. In `build/tables/passives.json`, sky130_fd_pr__res_xhigh_po_0p35 at typical is 7.38 kohm per um of length plus -213 ohm of ends and moves by less than 0.03% from -40 to 85 C, because ngspice applies no temperature coefficient to its body, and sky130_fd_pr__cap_mim_m3_1 is 2.00 fF/um2 plus 0.151 fF/um of perimeter (`python -m swegm tables`, 2026-12-25).
+
+## 7 Sizer
+
+`make size` (`python -m swegm size --best`) sizes sh_ota and the switches and capacitors of one bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written.
+
+The equations are in `swegm.equations`. They are the gain error, feedback factor, tau_sample, tau_amp, slew rate, the 25% slewing rule and Ts at most Tclk/2.5 of ECE 517, Lecture 16 (sample-and-hold), sections Finite gain, Speed Consideration and Slewing in opamp, and the smallest capacitor whose kT/C noise stays below a given figure. Beside them are the terms of the design review: the output-referred offset, the slew current min(I_tail, 2 I_fold - I_tail), the hold-phase noise of every OTA device, the noise of the charge that Seq traps, the tracking time constant of a bank, the settling time of a step from slewing, linear settling, ringing at a given phase margin and the slow part of the mirror's pole-zero doublet, and the phase margin of the hold loop from its folding-node, mirror and switch poles. The worked case of the lecture (Av = 1250 for Cin = 0.5 pF, CH = 2 pF and 0.1%, 1000 with Cin = 0) is a test, and a planted patch that drops the (Cin/CH + 1) term must make that test fail (`[[fault]]` dropped_gain_term).
+
+The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
+
+The run of 2026-12-25 (`make size`) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. The next issue compares these figures with ngspice.
+
+| Budget | Budget value | Nearest design | Corner |
+|---|---|---|---|
+| DC gain at vout 1.4 V | at least 64.7 dB | 53.4 dB | slow_hot |
+| Gain error at vout | at most 0.35 mV | 1.17 mV | slow_hot |
+| Hold error, mean + 3 sigma | at most 1.95 mV | 2.63 mV | slow_hot |
+| Phase margin of the hold loop | at least 60 degrees | 56.7 degrees at 829 kHz | slow_cold |
+| Input-referred offset sigma | at most 0.379 mV | 0.365 mV, met | slow_hot |
+| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 1938 ns, met | slow_cold |
+| Noise, sampled and hold phase | at most 150 uV | 129 uV, met | slow_hot |
+| Supply current of the block | at most 10 uA | 9.93 uA, met | fast_hot |
+
+The model leaves out the points below, each of which the next issue measures.
+
+- The pedestal is budgeted, not computed.
+- Cin is taken as half of Cgs plus Cgd, Cgb and 0.3 pF of wiring on x.
+- Flicker noise and the cascodes' noise are left out, and the channel noise factor is 2/3.
+- The start-up devices are sized by rule and are outside the tables' width bin.
+- Devices in series (the drawn mirror) are not modelled.
+
