@@ -5,9 +5,8 @@
 import argparse
 import sys
 
-from swegm import mismatch, passives, spice, tables
+from swegm import mismatch, passives, sizing, spice, tables
 from swegm.equations import EquationError
-from swegm.sizing import SizingError
 
 
 def tables_command(arguments):
@@ -35,8 +34,6 @@ def bench_command(arguments):
 
 
 def size_command(arguments):
-    from swegm import sizing
-
     corners, rows = sizing.read_spec(arguments.spec)
     budget = sizing.read_budget(arguments.budget, corners, rows)
     models = sizing.Models(corners, arguments.tables)
@@ -74,9 +71,9 @@ def main(argv=None):
     command.set_defaults(action=bench_command)
 
     command = commands.add_parser("size", help="size sh_ota and one bank")
-    command.add_argument("--spec", default="signoff/sample_hold.limits.toml")
-    command.add_argument("--budget", default="design/sample_hold/budget.toml")
-    command.add_argument("--output", default="design/sample_hold/sizes.toml")
+    command.add_argument("--spec", default=str(sizing.SPEC))
+    command.add_argument("--budget", default=str(sizing.BUDGET))
+    command.add_argument("--output", default=str(sizing.SIZES))
     command.add_argument("--tables", default=str(tables.FOLDER))
     command.add_argument("--best", action="store_true",
                          help="write the nearest design when a budget cannot be met")
@@ -87,7 +84,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     try:
         arguments.action(arguments)
-    except (tables.TableError, spice.SpiceError, SizingError, EquationError) as error:
+    except (tables.TableError, spice.SpiceError, sizing.SizingError, EquationError) as error:
         print(f"swegm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,10 +2,7 @@
 # mismatch.py: Pelgrom coefficients of the core transistors
 # ----------------------------------------------------------------------------
 
-import json
 import math
-import os
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -70,10 +67,7 @@ class Pelgrom:
 # ----------------------------------------------------------------------------
 
 def expected_record(kit=tables.KIT):
-    try:
-        files = spice.model_files(PROCESS, kit=kit)
-    except spice.SpiceError as error:
-        raise MismatchError(str(error)) from None
+    models = tables.model_stamps(PROCESS, kit=kit, error=MismatchError)
     return {
         "format": FORMAT,
         "kit": kit,
@@ -86,7 +80,7 @@ def expected_record(kit=tables.KIT):
         "pairs": PAIRS,
         "seed": SEED,
         "reference_mult": REFERENCE,
-        "models": [[str(path), path.stat().st_mtime_ns] for path in files],
+        "models": models,
     }
 
 
@@ -217,14 +211,7 @@ def build(folder=tables.FOLDER, kit=tables.KIT, work=None):
     work = Path(work) if work else folder / "runs" / "mismatch"
     results = measure(record, work)
     whole = {**record, "relation": RELATION, "results": results}
-
-    # written whole or not at all
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / NAME
-    partial = folder / f".{NAME}.partial"
-    partial.write_text(json.dumps(whole, indent=1) + "\n")
-    os.replace(partial, path)
-    return path
+    return tables.write_json(folder / NAME, whole)
 
 
 def current(folder=tables.FOLDER, kit=tables.KIT):
@@ -236,17 +223,11 @@ def current(folder=tables.FOLDER, kit=tables.KIT):
 
 
 def build_if_stale(folder=tables.FOLDER, kit=tables.KIT, force=False, report=print):
-    if not force and current(folder, kit):
-        report(f"mismatch: current in {Path(folder) / NAME}")
-        return 0.0
     expected_record(kit)
-    report(f"mismatch: building {len(SIZES)} sizes of {len(tables.DEVICES)} devices, "
-           f"{PAIRS} pairs each")
-    start = time.monotonic()
-    build(folder, kit)
-    seconds = time.monotonic() - start
-    report(f"mismatch: done, {seconds:.1f} s")
-    return seconds
+    return tables.build_if_stale(
+        "mismatch", Path(folder) / NAME, lambda: current(folder, kit), lambda: build(folder, kit),
+        f"{len(SIZES)} sizes of {len(tables.DEVICES)} devices, {PAIRS} pairs each", force,
+        report)
 
 
 # ----------------------------------------------------------------------------
@@ -257,21 +238,8 @@ def load(folder=tables.FOLDER, kit=tables.KIT):
     """Pelgrom coefficients by device, as in tables.DEVICES."""
     expected = expected_record(kit)
     path = Path(folder) / NAME
-    if not path.is_file():
-        raise MismatchError(f"no mismatch record {path}, build it with make tables")
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise MismatchError(f"mismatch record {path} is unreadable ({error}), "
-                            f"rebuild it with make tables") from None
-    if not isinstance(record, dict):
-        raise MismatchError(f"mismatch record {path} holds no record, rebuild it with make tables")
-    for key, value in expected.items():
-        if record.get(key) != value:
-            shown = "model files or their times" if key == "models" else f"{key} {record.get(key)!r}"
-            raise MismatchError(f"mismatch record {path} was built for {shown}, asked for "
-                                f"{'the present ones' if key == 'models' else repr(value)}; "
-                                f"rebuild it with make tables")
+    record = tables.read_json(path, "mismatch record", MismatchError)
+    tables.check_record(record, expected, path, "mismatch record", MismatchError)
 
     found = {}
     try:

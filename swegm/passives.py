@@ -2,11 +2,8 @@
 # passives.py: poly resistor and MiM capacitor per unit size
 # ----------------------------------------------------------------------------
 
-import json
 import math
-import os
 import re
-import time
 from pathlib import Path
 
 import numpy as np
@@ -53,13 +50,8 @@ class PassivesError(tables.TableError):
 # ----------------------------------------------------------------------------
 
 def expected_record(kit=tables.KIT):
-    models = {}
-    for corner in CORNERS:
-        try:
-            files = spice.model_files(PROCESS, corner, corner, kit=kit)
-        except spice.SpiceError as error:
-            raise PassivesError(str(error)) from None
-        models[corner] = [[str(path), path.stat().st_mtime_ns] for path in files]
+    models = {corner: tables.model_stamps(PROCESS, corner, corner, kit, PassivesError)
+              for corner in CORNERS}
     return {
         "format": FORMAT,
         "kit": kit,
@@ -172,14 +164,7 @@ def build(folder=tables.FOLDER, kit=tables.KIT, work=None):
     folder = Path(folder)
     work = Path(work) if work else folder / "runs" / "passives"
     whole = {**record, "temperature_note": TEMPERATURE_NOTE, **measure(record, work)}
-
-    # written whole or not at all
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / NAME
-    partial = folder / f".{NAME}.partial"
-    partial.write_text(json.dumps(whole, indent=1) + "\n")
-    os.replace(partial, path)
-    return path
+    return tables.write_json(folder / NAME, whole)
 
 
 def current(folder=tables.FOLDER, kit=tables.KIT):
@@ -191,16 +176,10 @@ def current(folder=tables.FOLDER, kit=tables.KIT):
 
 
 def build_if_stale(folder=tables.FOLDER, kit=tables.KIT, force=False, report=print):
-    if not force and current(folder, kit):
-        report(f"passives: current in {Path(folder) / NAME}")
-        return 0.0
     expected_record(kit)
-    report(f"passives: building {RESISTOR} and {CAPACITOR} at {len(CORNERS)} corners")
-    start = time.monotonic()
-    build(folder, kit)
-    seconds = time.monotonic() - start
-    report(f"passives: done, {seconds:.1f} s")
-    return seconds
+    return tables.build_if_stale(
+        "passives", Path(folder) / NAME, lambda: current(folder, kit), lambda: build(folder, kit),
+        f"{RESISTOR} and {CAPACITOR} at {len(CORNERS)} corners", force, report)
 
 
 # ----------------------------------------------------------------------------
@@ -240,21 +219,8 @@ class Passives:
 def load(folder=tables.FOLDER, kit=tables.KIT):
     expected = expected_record(kit)
     path = Path(folder) / NAME
-    if not path.is_file():
-        raise PassivesError(f"no passives record {path}, build it with make tables")
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise PassivesError(f"passives record {path} is unreadable ({error}), "
-                            f"rebuild it with make tables") from None
-    if not isinstance(record, dict):
-        raise PassivesError(f"passives record {path} holds no record, rebuild it with make tables")
-    for key, value in expected.items():
-        if record.get(key) != value:
-            shown = "model files or their times" if key == "models" else f"{key} {record.get(key)!r}"
-            raise PassivesError(f"passives record {path} was built for {shown}, asked for "
-                                f"{'the present ones' if key == 'models' else repr(value)}; "
-                                f"rebuild it with make tables")
+    record = tables.read_json(path, "passives record", PassivesError)
+    tables.check_record(record, expected, path, "passives record", PassivesError)
 
     try:
         figures = [value for corner in CORNERS for value in (

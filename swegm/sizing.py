@@ -19,7 +19,8 @@ SIZES = Path("design/sample_hold/sizes.toml")
 SPEC_KIT = "sky130"
 
 GRID = 0.005
-BIAS_STEP = 0.005
+BIAS_STEP = 0.001
+SETTLE_LOOPS = 12
 LEVELS = ("typical", "high", "low")
 
 # Channel thermal noise factor. The long-channel value in saturation, which
@@ -69,7 +70,8 @@ FIGURES = {
     "phase_margin_deg":   ("min", "deg", "hold loop phase margin"),
     "crossing_khz":       ("min", "kHz", "hold loop crossing frequency"),
     "settling_ns":        ("max", "ns", "0.5 V step to 1 mV"),
-    "residue_mv":         ("max", "mV", "error of the largest step at the end of the hold"),
+    "residue_mv":         ("max", "mV", "error of the largest step at the end of the hold, "
+                                        "searched down to 1e-6 mV"),
     "noise_hold_uv":      ("max", "uV", "hold-phase noise, every OTA device"),
     "noise_sampled_uv":   ("max", "uV", "charge trapped by Seq"),
     "noise_uv":           ("max", "uV", "root sum square of both"),
@@ -136,7 +138,10 @@ def read_spec(path=SPEC):
         raise SizingError(f"{path}: unknown kit {kit!r}, the sizer knows {SPEC_KIT}")
 
     corners = {}
-    for entry in data.get("corner", []):
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: corner must be a list of tables")
+    for entry in entries:
         name = entry.get("name")
         where = f"{path}: corner {name!r}"
         process = entry.get("process")
@@ -155,7 +160,10 @@ def read_spec(path=SPEC):
         raise SizingError(f"{path}: no corner tt")
 
     rows = {}
-    for entry in data.get("spec", []):
+    entries = data.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: spec must be a list of tables")
+    for entry in entries:
         rows[entry.get("name")] = entry
     for name, bound in LOCKED.values():
         if name not in rows:
@@ -198,7 +206,11 @@ def read_budget(path, corners, rows):
     data = _read_toml(path, "budget")
     conditions = data.get("conditions", {})
     budget = data.get("budget", {})
-    hold = budget.get("hold_error", {})
+    hold = budget.get("hold_error", {}) if isinstance(budget, dict) else {}
+    for name, table in (("conditions", conditions), ("budget", budget),
+                        ("budget.hold_error", hold)):
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: {name} must be a table")
 
     values = {}
     for key in CONDITION_KEYS:
@@ -358,10 +370,12 @@ def _check_bin(name, part):
                           f"width bin (from {FINGER_MIN:g} um)")
 
 
-# Drain and body voltages are rounded to 5 mV, so lookups at nearby points
-# share one interpolated curve. The error is below 0.2% of ID.
+# Drain and body voltages are rounded to 1 mV, so lookups at nearby points
+# share one interpolated curve. Against 0.2 mV steps this moved no figure of
+# the sizer by more than 0.5% at tt, slow_hot and slow_cold.
 def _bias(vds, vsb):
-    vds, vsb = round(round(vds / BIAS_STEP) * BIAS_STEP, 4), round(round(vsb / BIAS_STEP) * BIAS_STEP, 4)
+    vds = round(round(vds / BIAS_STEP) * BIAS_STEP, 4)
+    vsb = round(round(vsb / BIAS_STEP) * BIAS_STEP, 4)
     if not tables.DRAIN[0] <= vds <= tables.DRAIN[-1]:
         raise tables.GridError(f"VDS = {vds:g} V is outside the tables' grid")
     if not -BIAS_STEP <= vsb <= tables.BODY[-1]:
@@ -435,19 +449,24 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4)):
     vsg_mirror = diode_voltage(models, corner, devices["bias_mirror"], reference)
     pb = vdd - vsg_mirror
 
-    # cascode bias branches
-    sink = current(models, corner, devices["bias_sink"], nb, 0.6)
-    drop_p = sink * resistance["xrp"]
-    bp2 = vdd - drop_p - diode_voltage(models, corner, devices["cascode_bias_p"], sink,
-                                        min(drop_p, tables.BODY[-1]))
-    source = current(models, corner, devices["bias_source"], vsg_mirror, 0.8)
-    drop_n = source * resistance["xrn"]
-    bn2 = drop_n + diode_voltage(models, corner, devices["cascode_bias_n"], source,
-                                 min(drop_n, tables.BODY[-1]))
+    # cascode bias branches, each sink at the voltage of the node it feeds
+    bp2, bn2 = vdd / 2, vdd / 2
+    for _ in range(3):
+        sink = current(models, corner, devices["bias_sink"], nb, bp2)
+        drop_p = sink * resistance["xrp"]
+        bp2 = vdd - drop_p - diode_voltage(models, corner, devices["cascode_bias_p"], sink,
+                                            drop_p)
+        source = current(models, corner, devices["bias_source"], vsg_mirror, vdd - bn2)
+        drop_n = source * resistance["xrn"]
+        bn2 = drop_n + diode_voltage(models, corner, devices["cascode_bias_n"], source, drop_n)
 
-    # signal path, iterated to agreement
+    # signal path, iterated until no node moves by a rounding step
     fold_node, tail_node, mirror_node, o1 = vdd - 0.2, 0.5, MIRROR_DRAIN, 0.5
-    for _ in range(6):
+    moved = math.inf
+    for _ in range(SETTLE_LOOPS):
+        if moved < BIAS_STEP:
+            break
+        before = (fold_node, tail_node, mirror_node, o1)
         tail = current(models, corner, devices["tail"], nb, max(tail_node, 0.05))
         pair_vgs = gate_voltage(models, corner, devices["pair"], tail / 2,
                                 max(fold_node - tail_node, 0.05), min(max(tail_node, 0), 1.5))
@@ -467,6 +486,11 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4)):
         mirror_node = bn2 - mirror_vgs
         if mirror_node < 0.05:
             raise SizingError(f"the mirror has {mirror_node:.3f} V of drain at {corner.name}")
+        moved = max(abs(now - then) for now, then in
+                    zip((fold_node, tail_node, mirror_node, o1), before))
+    if moved >= BIAS_STEP:
+        raise SizingError(f"the operating point at {corner.name} still moves {moved * 1e3:.2f} mV "
+                          f"after {SETTLE_LOOPS} passes")
 
     points = {
         "pair": small_signal(models, corner, devices["pair"], pair_vgs,
@@ -510,18 +534,21 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4)):
 # ----------------------------------------------------------------------------
 
 def switch_resistance(models, corner, switch, level):
-    """Chord resistance of an nfet, pfet or CMOS switch at a level, bulks on the rails."""
+    """Chord resistance of an nfet, pfet or CMOS switch at a level, bulks on the rails.
+
+    A gate drive above the tables' 1.8 V is looked up at 1.8 V, which
+    overstates Ron at the corners of 1.89 V.
+    """
     conductance = 0.0
     nfet, pfet = switch.get("n"), switch.get("p")
-    gate = switch.get("boost")
     if nfet is not None:
-        vgs = gate if gate is not None else corner.vdd - level
+        vgs = corner.vdd if switch.get("boost") else corner.vdd - level
         if vgs > 0:
             conductance += current(models, corner, nfet, min(vgs, tables.GATE[-1]),
-                                   SWITCH_CHORD, min(level, tables.BODY[-1])) / SWITCH_CHORD
+                                   SWITCH_CHORD, level) / SWITCH_CHORD
     if pfet is not None and level > 0:
         conductance += current(models, corner, pfet, min(level, tables.GATE[-1]),
-                               SWITCH_CHORD, min(corner.vdd - level, tables.BODY[-1])) / SWITCH_CHORD
+                               SWITCH_CHORD, corner.vdd - level) / SWITCH_CHORD
     if conductance <= 0:
         raise SizingError(f"a switch does not conduct at {level:g} V at {corner.name}")
     return 1 / conductance
@@ -728,19 +755,11 @@ def worst(by_corner, sense):
 
 
 def area(design, budget):
-    gates = sum(part.area * count for part, count in _ota_parts(design))
-    plates = 4 * design.ch / _capacitance_density(design)
+    """Gate area of sh_ota and the array area of the four hold capacitors, in um2."""
+    gates = sum((design.devices.get(role) or STARTUP[role]).area
+                for role, _ in INSTANCES.values())
+    plates = 4 * design.ch / design.choice["capacitance_density"]
     return gates, plates * budget.conditions["capacitor_array"]
-
-
-def _capacitance_density(design):
-    return design.choice["capacitance_density"]
-
-
-def _ota_parts(design):
-    for name, (role, _) in INSTANCES.items():
-        part = design.devices.get(role) or STARTUP.get(role)
-        yield part, 1
 
 
 CHECKS = (
@@ -960,11 +979,11 @@ def size_switches(models, budget, ch, reset_level, crossing_guess):
                                             "resistance alone is too slow")
     levels = [conditions["input_low_v"], conditions["input_middle_v"], conditions["input_high_v"]]
 
-    def unit(kinds, boost=None):
+    def unit(kinds, boost=False):
         parts = {kind: Device(f"{kind}fet_01v8", tables.FINGER_WIDTH, SWITCH_LENGTH)
                  for kind in kinds}
-        if boost is not None:
-            parts["boost"] = boost
+        if boost:
+            parts["boost"] = True
         return parts
 
     def widen(parts, resistance, target):
@@ -978,7 +997,7 @@ def size_switches(models, budget, ch, reset_level, crossing_guess):
         return sized
 
     switches = {}
-    s1 = unit("n", boost=tracking.vdd)
+    s1 = unit("n", boost=True)
     r1 = max(switch_resistance(models, tracking, s1, level) for level in levels)
     switches["s1"] = widen(s1, r1, allowed * TRACK_SHARES["s1"])
     seq = unit("np")

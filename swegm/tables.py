@@ -133,12 +133,73 @@ def check_request(device, corner, temperature):
         raise TableError(f"no table of {corner} at {temperature} C, {corner} is tabled at {held}")
 
 
+# ----------------------------------------------------------------------------
+# Records of built files
+# ----------------------------------------------------------------------------
+
+def model_stamps(process, res="typical", cap="typical", kit=KIT, error=None):
+    """Path and modification time of every model file of a corner."""
+    try:
+        files = spice.model_files(process, res, cap, kit=kit)
+    except spice.SpiceError as failure:
+        raise (error or TableError)(str(failure)) from None
+    return [[str(path), path.stat().st_mtime_ns] for path in files]
+
+
+def check_record(record, expected, path, what, error=None):
+    """Refuses a record that was built for another request or other models."""
+    for key, value in expected.items():
+        if record.get(key) != value:
+            shown = "model files or their times" if key == "models" else f"{key} {record.get(key)!r}"
+            raise (error or TableError)(
+                f"{what} {path} was built for {shown}, asked for "
+                f"{'the present ones' if key == 'models' else repr(value)}; "
+                f"rebuild it with make tables")
+
+
+def write_json(path, record):
+    """Writes a JSON record whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.parent / f".{path.name}.partial"
+    partial.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(partial, path)
+    return path
+
+
+def read_json(path, what, error=None):
+    error = error or TableError
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no {what} {path}, build it with make tables")
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as failure:
+        raise error(f"{what} {path} is unreadable ({failure}), rebuild it with make tables") from None
+    if not isinstance(record, dict):
+        raise error(f"{what} {path} holds no record, rebuild it with make tables")
+    return record
+
+
+def build_if_stale(label, path, is_current, build, describe, force=False, report=print):
+    """Builds one measurement unless its record is current; returns the seconds spent."""
+    if not force and is_current():
+        report(f"{label}: current in {path}")
+        return 0.0
+    report(f"{label}: building {describe}")
+    start = time.monotonic()
+    build()
+    seconds = time.monotonic() - start
+    report(f"{label}: done, {seconds:.1f} s")
+    return seconds
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
 def expected_record(device, corner, temperature, width=FINGER_WIDTH, kit=KIT):
     check_request(device, corner, temperature)
-    try:
-        files = spice.model_files(corner, kit=kit)
-    except spice.SpiceError as error:
-        raise TableError(str(error)) from None
     return {
         "format": FORMAT,
         "kit": kit,
@@ -149,7 +210,7 @@ def expected_record(device, corner, temperature, width=FINGER_WIDTH, kit=KIT):
         "diffusion": diffusion(width),
         "grid": {"l": list(LENGTHS), "vsb": list(BODY), "vds": list(DRAIN), "vgs": list(GATE)},
         "quantities": list(QUANTITIES),
-        "models": [[str(path), path.stat().st_mtime_ns] for path in files],
+        "models": model_stamps(corner, kit=kit),
     }
 
 
@@ -346,12 +407,7 @@ def load(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT
     expected = expected_record(device, corner, temperature, width, kit)
     path = Path(folder) / f"{table_name(device, corner, temperature)}.npz"
     record, arrays = read(path)
-    for key, value in expected.items():
-        if record.get(key) != value:
-            shown = "model files or their times" if key == "models" else f"{key} {record.get(key)!r}"
-            raise TableError(f"table {path} was built for {shown}, asked for "
-                             f"{'the present ones' if key == 'models' else repr(value)}; "
-                             f"rebuild it with make tables")
+    check_record(record, expected, path, "table")
     return Table(record, arrays, path)
 
 

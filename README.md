@@ -98,20 +98,20 @@ The equations are in `swegm.equations`. They are the gain error, feedback factor
 
 The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
 
-The run of 2026-12-25 (`make size`) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. The next issue compares these figures with ngspice.
+The run of 2026-12-25 (`make size`) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. None of these figures has been compared with ngspice yet.
 
 | Budget | Budget value | Nearest design | Corner |
 |---|---|---|---|
-| DC gain at vout 1.4 V | at least 64.7 dB | 53.4 dB | slow_hot |
-| Gain error at vout | at most 0.35 mV | 1.17 mV | slow_hot |
-| Hold error, mean + 3 sigma | at most 1.95 mV | 2.63 mV | slow_hot |
-| Phase margin of the hold loop | at least 60 degrees | 56.7 degrees at 829 kHz | slow_cold |
-| Input-referred offset sigma | at most 0.379 mV | 0.365 mV, met | slow_hot |
-| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 1938 ns, met | slow_cold |
+| DC gain at vout 1.4 V | at least 64.7 dB | 55.1 dB | slow_hot |
+| Gain error at vout | at most 0.35 mV | 0.96 mV | slow_hot |
+| Hold error, mean + 3 sigma | at most 1.95 mV | 2.42 mV | slow_hot |
+| Phase margin of the hold loop | at least 60 degrees | 56.3 degrees at 813 kHz | slow_cold |
+| Input-referred offset sigma | at most 0.379 mV | 0.364 mV, met | slow_hot |
+| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 1986 ns, met | slow_cold |
 | Noise, sampled and hold phase | at most 150 uV | 129 uV, met | slow_hot |
-| Supply current of the block | at most 10 uA | 9.93 uA, met | fast_hot |
+| Supply current of the block | at most 10 uA | 9.97 uA, met | fast_hot |
 
-The model leaves out the points below, each of which the next issue measures.
+The model leaves out the points below.
 
 - The pedestal is budgeted, not computed.
 - Cin is taken as half of Cgs plus Cgd, Cgb and 0.3 pF of wiring on x.
