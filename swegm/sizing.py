@@ -131,6 +131,13 @@ def _number(table, key, where, positive=True, allow_zero=False):
     return float(value)
 
 
+def _entries(data, key, path):
+    entries = data.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: {key} must be a list of tables")
+    return entries
+
+
 def read_spec(path=SPEC):
     data = _read_toml(path, "specification")
     kit = data.get("kit")
@@ -138,10 +145,7 @@ def read_spec(path=SPEC):
         raise SizingError(f"{path}: unknown kit {kit!r}, the sizer knows {SPEC_KIT}")
 
     corners = {}
-    entries = data.get("corner", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise SizingError(f"{path}: corner must be a list of tables")
-    for entry in entries:
+    for entry in _entries(data, "corner", path):
         name = entry.get("name")
         where = f"{path}: corner {name!r}"
         process = entry.get("process")
@@ -159,12 +163,7 @@ def read_spec(path=SPEC):
     if "tt" not in corners:
         raise SizingError(f"{path}: no corner tt")
 
-    rows = {}
-    entries = data.get("spec", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise SizingError(f"{path}: spec must be a list of tables")
-    for entry in entries:
-        rows[entry.get("name")] = entry
+    rows = {entry.get("name"): entry for entry in _entries(data, "spec", path)}
     for name, bound in LOCKED.values():
         if name not in rows:
             raise SizingError(f"{path}: row {name} is missing")
