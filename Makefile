@@ -15,7 +15,7 @@ CELLS := $(foreach dir,$(wildcard design/*),$(if $(wildcard $(dir)/$(notdir $(di
 # Load-check connections, PORT:NODE, in unity gain
 TIES = vdd:vdd vss:vss inp:inp inn:out out:out
 
-.PHONY: all venv netlist layout tables charts bench-tables size signoff test pytest clean check-pdk
+.PHONY: all venv views netlist layout tables charts bench-tables size signoff test pytest clean check-pdk
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -47,10 +47,20 @@ $(VENV): requirements.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
+# Views written from the sizes
+# ----------------------------------------------------------------------------
+
+# The netlist of sh_ota and the loop bench are written under build/views, and
+# sign-off holds the committed copies equal to them. `python -m swegm views
+# --root .` renews the committed copies.
+views: $(VENV)
+	$(PYTHON) -m swegm views --root build/views
+
+# ----------------------------------------------------------------------------
 # Schematic load check
 # ----------------------------------------------------------------------------
 
-netlist: $(CELLS:%=build/netlist/%.check)
+netlist: views $(CELLS:%=build/netlist/%.check)
 	@test -n "$(CELLS)" || { echo "netlist: no schematic design/CELL/CELL.spice" >&2; exit 1; }
 
 # Each port is tied by its name, with the models and settings of swegm.spice.
@@ -66,7 +76,7 @@ FORCE:
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: $(VENV) | check-pdk
+layout: views | check-pdk
 	$(PYTHON) -m swegm.layout $(LAYOUTS)
 	@for cell in $(LAYOUTS); do \
 	  $(PYTHON) -m swegm.layout.guard_ring build/gds/$$cell.gds $$cell || exit 1; \
@@ -91,10 +101,10 @@ bench-tables: $(VENV) | check-pdk
 # Sizer
 # ----------------------------------------------------------------------------
 
-# Writes the nearest design when a budget cannot be met, with the budgets it
-# misses listed in the file.
+# Takes sh_ota as drawn and sizes the bank around it, with the budgets the
+# design misses listed in the file.
 size: tables
-	$(PYTHON) -m swegm size --best
+	$(PYTHON) -m swegm size --ota design/sh_ota/drawn.toml
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from swegm import mismatch, passives, sizing, spice, tables
+from swegm import mismatch, passives, sizing, spice, tables, views
 from swegm.equations import EquationError
 
 
@@ -36,18 +36,33 @@ def bench_command(arguments):
 def size_command(arguments):
     corners, rows = sizing.read_spec(arguments.spec)
     budget = sizing.read_budget(arguments.budget, corners, rows)
+    if arguments.ota:
+        devices, resistors = sizing.read_ota(arguments.ota)
     models = sizing.Models(corners, arguments.tables)
-    design, found, missed = sizing.size(models, budget,
-                                        report=lambda line: print(line, flush=True))
+
+    # A given OTA is written with the budgets it misses, as --best writes the
+    # nearest design of the search.
+    if arguments.ota:
+        design, found, missed = sizing.evaluate(models, budget, devices, resistors,
+                                                arguments.ota)
+        command = f"python -m swegm size --ota {arguments.ota}"
+    else:
+        design, found, missed = sizing.size(models, budget,
+                                            report=lambda line: print(line, flush=True))
+        command = "python -m swegm size" + (" --best" if arguments.best else "")
     names, details = sizing.unmet(missed)
-    if missed and not arguments.best:
+    if missed and not (arguments.best or arguments.ota):
         raise sizing.SizingError(f"budget {', '.join(names)} cannot be met, the nearest "
                                  f"design has {details}")
-    command = "python -m swegm size" + (" --best" if arguments.best else "")
     text = sizing.render(design, found, missed, budget, models, command)
     print(f"size: wrote {sizing.write(arguments.output, text)}")
     if missed:
         print(f"size: written with unmet budgets {', '.join(names)}: {details}")
+
+
+def views_command(arguments):
+    for path in views.write_all(arguments.root, arguments.sizes):
+        print(f"views: wrote {path}")
 
 
 def main(argv=None):
@@ -77,14 +92,23 @@ def main(argv=None):
     command.add_argument("--tables", default=str(tables.FOLDER))
     command.add_argument("--best", action="store_true",
                          help="write the nearest design when a budget cannot be met")
+    command.add_argument("--ota", metavar="FILE",
+                         help="take sh_ota's sizes from FILE and size only the bank")
     command.set_defaults(action=size_command)
+
+    command = commands.add_parser("views", help="write the netlist and benches from the sizes")
+    command.add_argument("--sizes", default=str(sizing.SIZES))
+    command.add_argument("--root", default="build/views",
+                         help="folder the views are written under, . for the committed ones")
+    command.set_defaults(action=views_command)
 
     arguments = parser.parse_args(argv)
     if getattr(arguments, "jobs", None) is not None and arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
         arguments.action(arguments)
-    except (tables.TableError, spice.SpiceError, sizing.SizingError, EquationError) as error:
+    except (tables.TableError, spice.SpiceError, sizing.SizingError, EquationError,
+            views.ViewError) as error:
         print(f"swegm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

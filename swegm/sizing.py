@@ -268,6 +268,29 @@ class Device:
         return self.w * self.l
 
 
+@dataclass(frozen=True)
+class Stack:
+    """Two devices of one width in series with their gates tied, the lower on the rail."""
+    upper: Device
+    lower: Device
+
+    @property
+    def kind(self):
+        return self.upper.kind
+
+    @property
+    def w(self):
+        return self.upper.w
+
+    @property
+    def l(self):
+        return self.upper.l + self.lower.l
+
+    @property
+    def area(self):
+        return self.upper.area + self.lower.area
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -315,8 +338,21 @@ INSTANCES = {
 }
 RESISTORS = {"xrb": "beta multiplier", "xrp": "PMOS cascode bias", "xrn": "NMOS cascode bias"}
 
+# A mirror drawn as two devices in series names them by their place
+STACK_PLACES = {"a": "upper", "b": "lower"}
+
+ROLE_KINDS = {
+    "bias_diode": "nfet_01v8", "bias_wide": "nfet_01v8", "bias_mirror": "pfet_01v8",
+    "startup_p": "pfet_01v8", "startup_n": "nfet_01v8", "startup_kick": "nfet_01v8",
+    "cascode_bias_p": "pfet_01v8", "bias_sink": "nfet_01v8", "bias_source": "pfet_01v8",
+    "cascode_bias_n": "nfet_01v8", "tail": "nfet_01v8", "pair": "nfet_01v8",
+    "fold": "pfet_01v8", "cascode": "pfet_01v8", "mirror_cascode": "nfet_01v8",
+    "mirror": "nfet_01v8",
+}
+
 # Start-up devices carry no current once the bias runs, so they are sized by
 # rule, with narrow long pull-ups outside the tables' width bin.
+STARTUP_NOTE = "carries no current once the bias runs, no operating point"
 STARTUP = {
     "startup_p":    Device("pfet_01v8", 1.0, 20.0),
     "startup_n":    Device("nfet_01v8", 10.0, BIAS_LENGTH),
@@ -324,9 +360,23 @@ STARTUP = {
 }
 
 
+def instances(devices):
+    """Every instance of sh_ota as (role, description, device, operating point key)."""
+    found = {}
+    for name, (role, description) in INSTANCES.items():
+        part = devices.get(role) or STARTUP[role]
+        if isinstance(part, Stack):
+            for suffix, place in STACK_PLACES.items():
+                found[name + suffix] = (role, f"{description}, {place} device",
+                                        getattr(part, place), f"{role}.{place}")
+        else:
+            found[name] = (role, description, part, role)
+    return found
+
+
 @dataclass
 class Design:
-    devices: dict                    # role: Device
+    devices: dict                    # role: Device or Stack
     resistors: dict                  # name: length in um
     currents: dict                   # nominal currents at tt in A
     ch: float
@@ -389,6 +439,9 @@ def current(models, corner, part, vgs, vds, vsb=0.0):
 
 
 def gate_voltage(models, corner, part, drain_current, vds, vsb=0.0):
+    if isinstance(part, Stack):
+        _check_stack(part, vsb)
+        return _stack_gate(models, corner, part, drain_current, vds)
     table = models.table(part.kind, corner)
     vds, vsb = _bias(vds, vsb)
     return table.vgs_at("id", drain_current / part.scale, part.l, vds, vsb)
@@ -402,11 +455,129 @@ def diode_voltage(models, corner, part, drain_current, vsb=0.0):
 
 
 def small_signal(models, corner, part, vgs, vds, vsb=0.0):
+    if isinstance(part, Stack):
+        return _stack_signal(models, corner, part, vgs, vds, vsb)
     values = models.table(part.kind, corner).point(part.l, *_bias(vds, vsb), vgs)
+    return _scaled(values, part, vgs, vds, vsb)
+
+
+def _scaled(values, part, vgs, vds, vsb):
     scaled = {name: value * part.scale for name, value in values.items() if name != "vth"}
     scaled["vth"] = values["vth"]
     scaled["vgs"], scaled["vds"], scaled["vsb"] = vgs, vds, vsb
     return scaled
+
+
+# ----------------------------------------------------------------------------
+# Devices in series
+# ----------------------------------------------------------------------------
+
+# The lower device of a stack sits below the tables' first drain voltage, so
+# its current is taken as the difference of its forward and reverse
+# saturation currents (the EKV split), each looked up at this drain voltage.
+# That holds for long channels, where the drain moves the saturation current
+# very little.
+REVERSE_DRAIN = 0.5
+STACK_LENGTH = 4.0
+
+
+def _saturated(models, corner, part, vgs, vsb):
+    values = models.table(part.kind, corner).point(part.l, REVERSE_DRAIN, vsb, vgs)
+    return {name: values[name] * part.scale for name in ("id", "gm", "gmb")}
+
+
+def _lower_current(models, corner, part, vgs, node):
+    forward = _saturated(models, corner, part, vgs, 0.0)["id"]
+    return forward - _saturated(models, corner, part, vgs - node, node)["id"]
+
+
+def _upper_current(models, corner, part, vgs, vds, node):
+    if vds - node < tables.DRAIN[0]:
+        return 0.0
+    table = models.table(part.kind, corner)
+    return table.look("id", part.l, vds - node, node, vgs=vgs - node) * part.scale
+
+
+def _check_stack(stack, vsb):
+    for part in (stack.upper, stack.lower):
+        if part.l < STACK_LENGTH:
+            raise SizingError(f"a stacked device of {part.l:g} um is too short for the "
+                              f"forward and reverse split, which needs {STACK_LENGTH:g} um")
+    if stack.upper.w != stack.lower.w or stack.upper.kind != stack.lower.kind:
+        raise SizingError("the devices of a stack differ in width or kind")
+    if vsb != 0:
+        raise SizingError("a stack is modelled with its source on the body")
+
+
+def _stack_node(models, corner, stack, vgs, vds):
+    """Voltage between the devices of a stack at a gate and drain voltage."""
+
+    def excess(node):
+        return (_lower_current(models, corner, stack.lower, vgs, node)
+                - _upper_current(models, corner, stack.upper, vgs, vds, node))
+
+    high = vds - tables.DRAIN[0]
+    if high <= 1e-4 or excess(high) < 0:
+        raise SizingError(f"the stack has no operating point with {vds:.3f} V of drain at "
+                          f"{corner.name}")
+    return brentq(excess, 1e-6, high, xtol=1e-9)
+
+
+def _stack_gate(models, corner, stack, drain_current, vds):
+    """Gate voltage of a stack carrying a current, solved over its inner node."""
+    table = models.table(stack.kind, corner)
+
+    def gate(node):
+        return node + table.vgs_at("id", drain_current / stack.upper.scale, stack.upper.l,
+                                   vds - node, node)
+
+    def excess(node):
+        return _lower_current(models, corner, stack.lower, gate(node), node) - drain_current
+
+    high = vds - tables.DRAIN[0]
+    if high <= 1e-4:
+        raise SizingError(f"the stack has {vds:.3f} V of drain at {corner.name}")
+    try:
+        node = brentq(excess, 1e-6, high, xtol=1e-9)
+    except ValueError:
+        raise SizingError(f"the stack cannot carry {drain_current * 1e6:.3g} uA with "
+                          f"{vds:.3f} V of drain at {corner.name}") from None
+    return gate(node)
+
+
+def _stack_signal(models, corner, stack, vgs, vds, vsb):
+    """Small-signal figures of a stack, and of each of its devices."""
+    _check_stack(stack, vsb)
+    node = _stack_node(models, corner, stack, vgs, vds)
+    upper_table = models.table(stack.kind, corner)
+    upper = _scaled(upper_table.point(stack.upper.l, vds - node, node, vgs - node),
+                    stack.upper, vgs - node, vds - node, node)
+
+    # lower device: forward less reverse, with the capacitances of the grid's
+    # first drain voltage
+    forward = _saturated(models, corner, stack.lower, vgs, 0.0)
+    reverse = _saturated(models, corner, stack.lower, vgs - node, node)
+    lower = _scaled(upper_table.point(stack.lower.l, tables.DRAIN[0], 0.0, vgs), stack.lower,
+                    vgs, node, 0.0)
+    lower["id"] = forward["id"] - reverse["id"]
+    lower["gm"] = forward["gm"] - reverse["gm"]
+    lower["gds"] = reverse["gm"] + reverse["gmb"]
+
+    # gates tied, the inner node free
+    shunt = lower["gds"] + upper["gm"] + upper["gmb"] + upper["gds"]
+    combined = dict(upper)
+    combined.update({
+        "id": lower["id"],
+        "gm": lower["gm"] + lower["gds"] * (upper["gm"] - lower["gm"]) / shunt,
+        "gds": lower["gds"] * upper["gds"] / shunt,
+        "gmb": 0.0,
+        "cgg": upper["cgg"] + lower["cgg"],
+        "cgs": upper["cgs"] + lower["cgs"],
+        "css": lower["css"],
+        "vgs": vgs, "vds": vds, "vsb": vsb, "node": node,
+        "parts": {"upper": upper, "lower": lower},
+    })
+    return combined
 
 
 # ----------------------------------------------------------------------------
@@ -503,6 +674,10 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4)):
                                        o1 - mirror_node, mirror_node),
     }
 
+    for role, point in list(points.items()):
+        for place, part in point.get("parts", {}).items():
+            points[f"{role}.{place}"] = part
+
     # output devices at each vout
     outputs_at = {}
     for vout in outputs:
@@ -538,6 +713,8 @@ def switch_resistance(models, corner, switch, level):
     A gate drive above the tables' 1.8 V is looked up at 1.8 V, which
     overstates Ron at the corners of 1.89 V.
     """
+    if "ohm" in switch:
+        return switch["ohm"]
     conductance = 0.0
     nfet, pfet = switch.get("n"), switch.get("p")
     if nfet is not None:
@@ -555,6 +732,8 @@ def switch_resistance(models, corner, switch, level):
 
 def switch_capacitance(models, corner, switch, level):
     """Drain capacitance of a switch, seen on each of its sides."""
+    if "ohm" in switch:
+        return 0.0
     total = 0.0
     for kind in ("n", "p"):
         part = switch.get(kind)
@@ -643,9 +822,14 @@ def corner_figures(models, corner, design, budget):
     r3 = max(switch_resistance(models, corner, design.switches["s3"], level) for level in levels)
     r4 = switch_resistance(models, corner, design.switches["s4"], design.reset_level)
     gate = pair["cgs"] / 2 + pair["cgg"] - pair["cgs"] + switch_x
-    s4_pole = 1 / (2 * math.pi * r4 * gate)
-    s3_pole = 1 / (2 * math.pi * r3 * (ch * cin / (ch + cin)))
-    poles = [fold_pole, s4_pole, s3_pole]
+    poles = [fold_pole]
+    s4_pole = s3_pole = math.inf
+    if r4 > 0:
+        s4_pole = 1 / (2 * math.pi * r4 * gate)
+        poles.append(s4_pole)
+    if r3 > 0:
+        s3_pole = 1 / (2 * math.pi * r3 * (ch * cin / (ch + cin)))
+        poles.append(s3_pole)
     doublets = [(2 * mirror_pole, mirror_pole)]
     margin, crossing = equations.phase_margin(gains[0.9], pair["gm"], beta, load, poles, doublets)
     figures["phase_margin_deg"] = margin
@@ -755,8 +939,7 @@ def worst(by_corner, sense):
 
 def area(design, budget):
     """Gate area of sh_ota and the array area of the four hold capacitors, in um2."""
-    gates = sum((design.devices.get(role) or STARTUP[role]).area
-                for role, _ in INSTANCES.values())
+    gates = sum(part.area for _, _, part, _ in instances(design.devices).values())
     plates = 4 * design.ch / design.choice["capacitance_density"]
     return gates, plates * budget.conditions["capacitor_array"]
 
@@ -1113,6 +1296,95 @@ def size(models, budget, report=None, finalists=30):
     return best
 
 
+# ----------------------------------------------------------------------------
+# A given OTA
+# ----------------------------------------------------------------------------
+
+OTA_KEYS = {"devices": ("model", "w", "l", "nf"), "resistors": ("model", "l")}
+
+
+def read_ota(path):
+    """Devices by role and resistor lengths of an sh_ota whose sizes are given."""
+    data = _read_toml(path, "OTA")
+    for key in data:
+        if key not in OTA_KEYS:
+            raise SizingError(f"{path}: unknown table {key!r}")
+    entries = {}
+    for table, keys in OTA_KEYS.items():
+        found = data.get(table)
+        if not isinstance(found, dict) or not found:
+            raise SizingError(f"{path}: {table} is missing")
+        for name, entry in found.items():
+            where = f"{path}: {table}.{name}"
+            if not isinstance(entry, dict):
+                raise SizingError(f"{where} must be a table")
+            for key in entry:
+                if key not in keys:
+                    raise SizingError(f"{where}: unknown key {key!r}")
+            for key in keys:
+                if key == "model":
+                    if key not in entry:
+                        raise SizingError(f"{where}: model is missing")
+                else:
+                    _number(entry, key, where)
+            if "nf" in entry and entry["nf"] != int(entry["nf"]):
+                raise SizingError(f"{where}: nf = {entry['nf']!r} is not a whole number")
+        entries[table] = found
+
+    resistors = {}
+    for name in RESISTORS:
+        entry = entries["resistors"].pop(name, None)
+        if entry is None:
+            raise SizingError(f"{path}: resistors.{name} is missing")
+        if entry["model"] != RESISTOR_MODEL:
+            raise SizingError(f"{path}: resistors.{name}: model {entry['model']!r} is not "
+                              f"{RESISTOR_MODEL}")
+        resistors[name] = float(entry["l"])
+    if entries["resistors"]:
+        raise SizingError(f"{path}: unknown resistor {', '.join(entries['resistors'])}")
+
+    # each role once, equal wherever it is drawn twice
+    given = entries["devices"]
+    parts = {}
+    for name, (role, _) in INSTANCES.items():
+        stacked = [name + suffix for suffix in STACK_PLACES]
+        if role == "mirror" and name not in given and all(one in given for one in stacked):
+            part = Stack(*(_given_device(path, one, given.pop(one), role) for one in stacked))
+        elif name in given:
+            part = _given_device(path, name, given.pop(name), role)
+        else:
+            raise SizingError(f"{path}: devices.{name} is missing")
+        if role in parts and parts[role] != part:
+            raise SizingError(f"{path}: devices.{name} differs from the other {role} device")
+        parts[role] = part
+    if given:
+        raise SizingError(f"{path}: unknown device {', '.join(given)}")
+    return parts, resistors
+
+
+def _given_device(path, name, entry, role):
+    kind = ROLE_KINDS[role]
+    if entry["model"] != MODELS[kind]:
+        raise SizingError(f"{path}: devices.{name}: model {entry['model']!r} is not "
+                          f"{MODELS[kind]}")
+    return Device(kind, float(entry["w"]), float(entry["l"]), int(entry["nf"]))
+
+
+def evaluate(models, budget, devices, resistors, source):
+    """Figures of a given sh_ota at every corner, in the bank the sizer sizes around it."""
+    ch = hold_capacitor(budget)
+    vr = budget.conditions["reset_level_v"]
+    density = models.passives.capacitance(100.0, 100.0, "typical") / 1e4
+    design = Design(devices, resistors, {}, ch, {}, vr,
+                    {"capacitance_density": density, "ota": str(source)})
+    typical = operating_point(models, models.corners["tt"], design)
+    design.currents = {name: typical[name] for name in ("reference", "tail", "fold", "branch")}
+    design.switches = size_switches(models, budget, ch, vr, SWITCH_CROSSING)
+    found = {name: corner_figures(models, models.corners[name], design, budget)
+             for name in _corner_order(models.corners, budget)}
+    return design, found, misses(design, found, budget)
+
+
 def unmet(found_misses):
     names = sorted({name for name, _, _, _ in found_misses}, key=_rank)
     details = "; ".join(f"{name} {value:.4g} at {corner} against {limit:g}"
@@ -1197,16 +1469,17 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
     # devices
     _ruled(lines, "sh_ota devices")
     operating = {corner: figures["operating"] for corner, figures in figures_by_corner.items()}
-    for name, (role, description) in INSTANCES.items():
-        part = design.devices.get(role) or STARTUP[role]
+    for name, (role, description, part, key) in instances(design.devices).items():
         values = {"model": MODELS[part.kind], "w": part.w, "l": part.l, "nf": part.nf,
                   "role": description}
-        if role in operating["tt"]["points"]:
+        if key in operating["tt"]["points"]:
             for label, quantity, scale, sense in DEVICE_FIGURES:
-                values[label] = _spread({corner: op["points"][role][quantity] * scale
+                values[label] = _spread({corner: op["points"][key][quantity] * scale
                                          for corner, op in operating.items()}, sense)
         elif role in STARTUP:
-            values["sized"] = "by rule, outside the tables"
+            values["sized"] = STARTUP_NOTE
+        if part.w / part.nf < FINGER_MIN - 1e-9 and role not in STARTUP:
+            values["bin"] = "fingers below the tables' width bin, looked up as 10 um fingers"
         _table(lines, f"devices.{name}", values)
 
     for name, length in design.resistors.items():
@@ -1227,8 +1500,12 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
 
     # bank
     _ruled(lines, "Bank")
+    conditions = budget.conditions
     _table(lines, "bank", {"ch_pf": design.ch * 1e12, "ch_prime_pf": design.ch * 1e12,
-                           "reset_level_v": design.reset_level})
+                           "reset_level_v": design.reset_level,
+                           "load_pf": conditions["load_pf"],
+                           "x_parasitic_pf": conditions["x_parasitic_pf"],
+                           "a_parasitic_pf": conditions["a_parasitic_pf"]})
     for name, switch in design.switches.items():
         values = {}
         for kind in ("n", "p"):

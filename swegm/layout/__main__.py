@@ -13,7 +13,7 @@ from .devices import LayoutError
 
 def layout(cell, root):
     started = time.time()
-    schematic = root / "design" / cell / f"{cell}.spice"
+    schematic = root / "build" / "views" / "design" / cell / f"{cell}.spice"
     folder = root / "build" / "mag"
     gds = root / "build" / "gds" / f"{cell}.gds"
 
