@@ -472,11 +472,11 @@ def _scaled(values, part, vgs, vds, vsb):
 # Devices in series
 # ----------------------------------------------------------------------------
 
-# The lower device of a stack sits below the tables' first drain voltage, so
-# its current is taken as the difference of its forward and reverse
-# saturation currents (the EKV split), each looked up at this drain voltage.
-# That holds for long channels, where the drain moves the saturation current
-# very little.
+# The lower device of a stack can sit below the tables' first drain voltage.
+# There its current is the difference of its forward and reverse saturation
+# currents (the EKV split), each looked up at REVERSE_DRAIN, and scaled to
+# meet the table at the first drain voltage. The split alone is 5 to 14%
+# off in triode, so only its shape is taken.
 REVERSE_DRAIN = 0.5
 STACK_LENGTH = 4.0
 
@@ -486,9 +486,30 @@ def _saturated(models, corner, part, vgs, vsb):
     return {name: values[name] * part.scale for name in ("id", "gm", "gmb")}
 
 
+def _lower(models, corner, part, vgs, node):
+    """Current, gm and gds of the lower device of a stack with its drain at node."""
+    table = models.table(part.kind, corner)
+    edge = tables.DRAIN[0]
+    if node >= edge:
+        values = table.point(part.l, node, 0.0, vgs)
+        return {name: values[name] * part.scale for name in ("id", "gm", "gds")}
+
+    forward = _saturated(models, corner, part, vgs, 0.0)
+    reverse = _saturated(models, corner, part, vgs - node, node)
+    at_edge = _saturated(models, corner, part, vgs - edge, edge)
+    grid = table.point(part.l, edge, 0.0, vgs)
+    split = forward["id"] - reverse["id"]
+    split_edge = forward["id"] - at_edge["id"]
+    scale = grid["id"] * part.scale / split_edge
+    scale_slope = (grid["gm"] * part.scale * split_edge
+                   - grid["id"] * part.scale * (forward["gm"] - at_edge["gm"])) / split_edge ** 2
+    return {"id": scale * split,
+            "gm": scale * (forward["gm"] - reverse["gm"]) + split * scale_slope,
+            "gds": scale * (reverse["gm"] + reverse["gmb"])}
+
+
 def _lower_current(models, corner, part, vgs, node):
-    forward = _saturated(models, corner, part, vgs, 0.0)["id"]
-    return forward - _saturated(models, corner, part, vgs - node, node)["id"]
+    return _lower(models, corner, part, vgs, node)["id"]
 
 
 def _upper_current(models, corner, part, vgs, vds, node):
@@ -553,15 +574,10 @@ def _stack_signal(models, corner, stack, vgs, vds, vsb):
     upper = _scaled(upper_table.point(stack.upper.l, vds - node, node, vgs - node),
                     stack.upper, vgs - node, vds - node, node)
 
-    # lower device: forward less reverse, with the capacitances of the grid's
-    # first drain voltage
-    forward = _saturated(models, corner, stack.lower, vgs, 0.0)
-    reverse = _saturated(models, corner, stack.lower, vgs - node, node)
-    lower = _scaled(upper_table.point(stack.lower.l, tables.DRAIN[0], 0.0, vgs), stack.lower,
-                    vgs, node, 0.0)
-    lower["id"] = forward["id"] - reverse["id"]
-    lower["gm"] = forward["gm"] - reverse["gm"]
-    lower["gds"] = reverse["gm"] + reverse["gmb"]
+    # lower device, with the capacitances of the grid's first drain voltage
+    lower = _scaled(upper_table.point(stack.lower.l, max(node, tables.DRAIN[0]), 0.0, vgs),
+                    stack.lower, vgs, node, 0.0)
+    lower.update(_lower(models, corner, stack.lower, vgs, node))
 
     # gates tied, the inner node free
     shunt = lower["gds"] + upper["gm"] + upper["gmb"] + upper["gds"]

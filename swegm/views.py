@@ -122,9 +122,9 @@ def _model(entry, where):
 
 def write_all(root=ROOT, source=SIZES):
     sizes = read(source)
+    texts = {path: render(template, sizes, source) for path, template in VIEWS.items()}
     written = []
-    for path, template in VIEWS.items():
-        text = render(template, sizes, source)
+    for path, text in texts.items():
         target = Path(root) / path
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_name(f".{target.name}.partial")

@@ -301,3 +301,124 @@ def test_committed_sizes_are_those_the_sizer_writes(drawn, models, budget):
     for name in ("xm1", "xm2", "xmf1", "xmc1", "xmnc1", "xmm1a", "xmm2b", "xmt", "xmb1", "xms3"):
         assert {"model", "w", "l", "nf"} <= set(written["devices"][name])
     assert re.fullmatch(r"[a-z_]+", written["expected"]["settling_ns"]["corner"])
+
+
+# ----------------------------------------------------------------------------
+# A given OTA
+# ----------------------------------------------------------------------------
+
+OTA_CASES = {
+    "missing device":   ("xmt   = {", "xmq   = {", "devices.xmt is missing"),
+    "unknown device":   ("[resistors]", "xmz = { model = \"sky130_fd_pr__nfet_01v8\", w = 1, "
+                         "l = 1, nf = 1 }\n\n[resistors]", "unknown device xmz"),
+    "unknown key":      ("w = 140, l = 5,  nf = 8 }", "w = 140, l = 5,  nf = 8, m = 2 }",
+                         "unknown key 'm'"),
+    "wrong model":      ("xmt   = { model = \"sky130_fd_pr__nfet_01v8\"",
+                         "xmt   = { model = \"sky130_fd_pr__pfet_01v8\"",
+                         "devices.xmt: model 'sky130_fd_pr__pfet_01v8' is not"),
+    "unequal pair":     ("xm2   = { model = \"sky130_fd_pr__nfet_01v8\", w = 140",
+                         "xm2   = { model = \"sky130_fd_pr__nfet_01v8\", w = 141",
+                         "devices.xm2 differs from the other pair device"),
+    "fractional nf":    ("w = 24,  l = 8,  nf = 6 }", "w = 24,  l = 8,  nf = 6.5 }",
+                         "nf = 6.5 is not a whole number"),
+    "negative width":   ("w = 24,  l = 8,  nf = 6 }", "w = -24, l = 8,  nf = 6 }",
+                         "must be positive"),
+    "missing resistor": ("xrp = {", "xrq = {", "resistors.xrp is missing"),
+    "unknown table":    ("[resistors]", "[capacitors]\n\n[resistors]", "unknown table"),
+    "garbled":          ("[devices]", "[devices", "is not TOML"),
+    "half a stack":     ("xmm2b = {", "xmm2c = {", "devices.xmm2 is missing"),
+}
+
+
+@pytest.mark.parametrize("case", OTA_CASES)
+def test_bad_ota_fails_in_one_line(case, tmp_path, capsys):
+    old, new, message = OTA_CASES[case]
+    ota = _edit(DRAWN, old, new, tmp_path / "ota.toml")
+    status, error, output = _run_size(tmp_path, capsys, "--ota", str(ota))
+    assert status == 1
+    assert len(error) == 1 and error[0].startswith("swegm size: ")
+    assert message in error[0]
+    assert not output.exists()
+
+
+def test_drawn_ota_reads_its_stacked_mirror():
+    devices, resistors = sizing.read_ota(DRAWN)
+    mirror = devices["mirror"]
+    assert isinstance(mirror, sizing.Stack)
+    assert (mirror.w, mirror.l, mirror.area) == (16.0, 40.0, 640.0)
+    assert resistors == {"xrb": 38.0, "xrp": 60.0, "xrn": 80.0}
+    assert set(sizing.instances(devices)) >= {"xmm1a", "xmm1b", "xmm2a", "xmm2b", "xms1a"}
+
+
+# ----------------------------------------------------------------------------
+# Devices in series
+# ----------------------------------------------------------------------------
+
+def test_stack_carries_the_current_it_was_solved_for(models):
+    corner = models.corners["tt"]
+    stack = sizing.Stack(sizing.Device("nfet_01v8", 16.0, 20.0, 2),
+                         sizing.Device("nfet_01v8", 16.0, 20.0, 2))
+    for current in (0.5e-6, 1e-6, 2e-6):
+        gate = sizing.gate_voltage(models, corner, stack, current, 0.2)
+        point = sizing.small_signal(models, corner, stack, gate, 0.2)
+        assert point["id"] == pytest.approx(current, rel=1e-3, abs=0)
+        assert point["parts"]["upper"]["id"] == pytest.approx(current, rel=1e-3, abs=0)
+        assert 0 < point["node"] < 0.2 - tables.DRAIN[0]
+
+
+def test_stack_of_two_long_devices_acts_as_one_of_twice_the_length(models):
+    # Two 10/10 devices in series against one 10/20 device at 1 uA: a long
+    # channel divides evenly, so gate voltage and gm agree, and the stack's
+    # output conductance is near that of the longer device. The kit models
+    # the two lengths with parameters of their own, so gm is held to 10%.
+    corner = models.corners["tt"]
+    half = sizing.Device("nfet_01v8", 10.0, 10.0)
+    stack = sizing.Stack(half, half)
+    whole = sizing.Device("nfet_01v8", 10.0, 20.0)
+    gate = sizing.gate_voltage(models, corner, stack, 1e-6, 0.4)
+    single = sizing.gate_voltage(models, corner, whole, 1e-6, 0.4)
+    assert gate == pytest.approx(single, abs=0.01)
+    ours = sizing.small_signal(models, corner, stack, gate, 0.4)
+    theirs = sizing.small_signal(models, corner, whole, single, 0.4)
+    assert ours["gm"] == pytest.approx(theirs["gm"], rel=0.1, abs=0)
+    assert ours["gds"] == pytest.approx(theirs["gds"], rel=0.5, abs=0)
+    assert ours["gds"] < 0.5 * sizing.small_signal(models, corner, half, gate, 0.4)["gds"]
+
+
+def test_lower_device_meets_the_table_at_its_edge(models):
+    # Below the tables' first drain voltage the forward and reverse split
+    # takes over, so current and slopes must join the table there, and the
+    # current must vanish with the drain voltage.
+    corner = models.corners["tt"]
+    part = sizing.Device("nfet_01v8", 16.0, 20.0, 2)
+    edge = tables.DRAIN[0]
+    for vgs in (0.5, 0.6, 0.7):
+        below = sizing._lower(models, corner, part, vgs, edge - 1e-9)
+        above = sizing._lower(models, corner, part, vgs, edge)
+        assert below["id"] == pytest.approx(above["id"], rel=1e-6, abs=0)
+        assert below["gm"] == pytest.approx(above["gm"], rel=0.03, abs=0)
+        assert sizing._lower_current(models, corner, part, vgs, 1e-6) < 1e-3 * above["id"]
+
+
+def test_lower_device_slopes_match_its_current(models):
+    # gm and gds of the split against central differences of its current.
+    # The tables' stored gm and the slope of their interpolated current
+    # differ by up to 0.6%, and the split takes differences of them.
+    corner = models.corners["tt"]
+    part = sizing.Device("nfet_01v8", 16.0, 20.0, 2)
+    step = 1e-4
+    for vgs, node in ((0.55, 0.02), (0.66, 0.037), (0.75, 0.03)):
+        found = sizing._lower(models, corner, part, vgs, node)
+        slope_gate = (sizing._lower_current(models, corner, part, vgs + step, node)
+                      - sizing._lower_current(models, corner, part, vgs - step, node)) / (2 * step)
+        slope_drain = (sizing._lower_current(models, corner, part, vgs, node + step)
+                       - sizing._lower_current(models, corner, part, vgs, node - step)) / (2 * step)
+        assert found["gm"] == pytest.approx(slope_gate, rel=0.03, abs=0)
+        assert found["gds"] == pytest.approx(slope_drain, rel=0.03, abs=0)
+
+
+def test_short_stack_is_refused(models):
+    corner = models.corners["tt"]
+    short = sizing.Device("nfet_01v8", 10.0, 1.0)
+    with pytest.raises(sizing.SizingError, match="too short"):
+        sizing.gate_voltage(models, corner, sizing.Stack(short, short), 1e-6, 0.3)

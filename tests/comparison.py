@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# comparison.py: the sizer's expected figures beside ngspice runs
+# ----------------------------------------------------------------------------
+
+import copy
+import dataclasses
+import functools
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from swegm import sizing, spice, views
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
+SIZES = views.read(ROOT / "design" / "sample_hold" / "sizes.toml")
+DRAWN = Path("design/sh_ota/drawn.toml")
+
+
+def corners(entry):
+    """(corner, expected value) at tt and at the figure's worst corner, once each."""
+    found = [("tt", entry["tt"])]
+    if entry["corner"] != "tt":
+        found.append((entry["corner"], entry["worst"]))
+    return found
+
+
+def expected(name):
+    return SIZES["expected"][name]
+
+
+def render(template):
+    """Text of a deck template in tests/cases, written with the committed sizes."""
+    return views.render_file(CASES / template, SIZES)
+
+
+def run_all(requests, folder):
+    """Runs (key, deck text, cells, corner[, mismatch]) requests, one worker and folder each.
+
+    Returns the figures of every run by key. A run that fails raises its
+    error here, so no figure is missing silently.
+    """
+    folder = Path(folder)
+
+    def one(index, request):
+        key, text, cells, corner, *mismatch = request
+        deck = spice.deck(text, cells, corner, mismatch=bool(mismatch and mismatch[0]))
+        return key, spice.run(deck, folder / f"run{index}")
+
+    workers = max(1, min(len(requests), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        done = [pool.submit(one, index, request) for index, request in enumerate(requests)]
+        return dict(future.result() for future in done)
+
+
+@functools.cache
+def drawn():
+    """The sizer's models, budget, design and figures of sh_ota as drawn."""
+    corners, rows = sizing.read_spec(ROOT / sizing.SPEC)
+    budget = sizing.read_budget(ROOT / sizing.BUDGET, corners, rows)
+    models = sizing.Models(corners, ROOT / "build" / "tables")
+    design, found, _ = sizing.evaluate(models, budget, *sizing.read_ota(ROOT / DRAWN), DRAWN)
+    return models, budget, design, found
+
+
+def probe_figures(corner, ch_pf, switch_ohm, a_pf):
+    """The sizer's figures of sh_ota as drawn with another CH, ideal S3 and S4 and a on a."""
+    models, budget, design, _ = drawn()
+    probe = dataclasses.replace(design, ch=ch_pf * 1e-12, switches={
+        **design.switches, "s3": {"ohm": switch_ohm}, "s4": {"ohm": switch_ohm}})
+    changed = copy.deepcopy(budget)
+    changed.conditions["a_parasitic_pf"] = a_pf
+    return sizing.corner_figures(models, models.corners[corner], probe, changed)
