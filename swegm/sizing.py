@@ -1402,10 +1402,10 @@ def evaluate(models, budget, devices, resistors, source):
 
 
 def unmet(found_misses):
-    names = sorted({name for name, _, _, _ in found_misses}, key=_rank)
+    names = sorted({name for name, _, _, _ in found_misses}, key=lambda name: (_rank(name), name))
     details = "; ".join(f"{name} {value:.4g} at {corner} against {limit:g}"
                         for name, corner, value, limit in
-                        sorted(found_misses, key=lambda miss: _rank(miss[0])))
+                        sorted(found_misses, key=lambda miss: (_rank(miss[0]), miss[0])))
     return names, details
 
 

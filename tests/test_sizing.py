@@ -422,3 +422,14 @@ def test_short_stack_is_refused(models):
     short = sizing.Device("nfet_01v8", 10.0, 1.0)
     with pytest.raises(sizing.SizingError, match="too short"):
         sizing.gate_voltage(models, corner, sizing.Stack(short, short), 1e-6, 0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unmet_names_keep_one_order(order):
+    # Budgets outside the checks share a rank, so a set's order must not
+    # reach the file.
+    found = [("slewing_share", "tt", 0.3, 0.25), ("ota_gate_area_um2", "layout", 9e3, 8e3),
+             ("settling_ns", "slow_cold", 4e3, 2e3)][::order]
+    names, details = sizing.unmet(found)
+    assert names == ["settling_ns", "ota_gate_area_um2", "slewing_share"]
+    assert details.index("ota_gate_area_um2") < details.index("slewing_share")

@@ -1,0 +1,52 @@
+* ota_operating: id, gm and gds of every sh_ota device with both halves balanced
+
+* ----------------------------------------------------------------------------
+* Balanced halves
+* ----------------------------------------------------------------------------
+* Both inputs sit at vr and eout holds out at the voltage of o1, so the two
+* halves see the same node voltages and carry the same currents. Only
+* sh_ota draws from vdd.
+vdd   vdd 0  {vdd}
+vr    vr  0  {{ bank.reset_level_v }}
+xdut  vdd 0 vr vr out sh_ota
+eout  out 0  xdut.o1 0 1
+
+.control
+set num_threads=1
+op
+
+* ----------------------------------------------------------------------------
+* Supply, balance, reference branch and mirror node
+* ----------------------------------------------------------------------------
+let supply = -1e6 * i(vdd)
+echo "idd_ua = $&supply"
+let unbalance = 1e9 * i(eout)
+echo "out_na = $&unbalance"
+let reference = 1e6 * @m.xdut.xmb1.msky130_fd_pr__nfet_01v8[id]
+echo "reference_ua = $&reference"
+let inner = v(xdut.m1x)
+echo "m1x_v = $&inner"
+
+* ----------------------------------------------------------------------------
+* Signal path devices
+* ----------------------------------------------------------------------------
+* ngspice gives a pfet's drain current positive from source to drain, so no
+* sign is changed and a device that conducts backwards reads negative.
+{% set devices = [
+    ("xmt", "nfet"), ("xm1", "nfet"), ("xm2", "nfet"),
+    ("xmf1", "pfet"), ("xmf2", "pfet"), ("xmc1", "pfet"), ("xmc2", "pfet"),
+    ("xmnc1", "nfet"), ("xmnc2", "nfet"),
+    ("xmm1a", "nfet"), ("xmm1b", "nfet"), ("xmm2a", "nfet"), ("xmm2b", "nfet"),
+] %}
+{% for name, kind in devices %}
+{% set device = "@m.xdut." ~ name ~ ".msky130_fd_pr__" ~ kind ~ "_01v8" %}
+let current = 1e6 * {{ device }}[id]
+let gm = 1e6 * {{ device }}[gm]
+let gds = 1e9 * {{ device }}[gds]
+echo "id_ua_{{ name }} = $&current"
+echo "gm_us_{{ name }} = $&gm"
+echo "gds_ns_{{ name }} = $&gds"
+{% endfor %}
+.endc
+
+.end
