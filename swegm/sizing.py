@@ -360,6 +360,10 @@ STARTUP = {
 }
 
 
+# The PMOS mirror of the beta multiplier works at two drain voltages
+POINT_KEYS = {"xmb3": "bias_mirror.nb"}
+
+
 def instances(devices):
     """Every instance of sh_ota as (role, description, device, operating point key)."""
     found = {}
@@ -370,7 +374,7 @@ def instances(devices):
                 found[name + suffix] = (role, f"{description}, {place} device",
                                         getattr(part, place), f"{role}.{place}")
         else:
-            found[name] = (role, description, part, role)
+            found[name] = (role, description, part, POINT_KEYS.get(name, role))
     return found
 
 
@@ -689,6 +693,27 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4)):
         "mirror_cascode": small_signal(models, corner, devices["mirror_cascode"], mirror_vgs,
                                        o1 - mirror_node, mirror_node),
     }
+
+    # bias devices, each at the nodes the branches above settled on
+    drop_b = reference * resistance["xrb"]
+    vsg_p = vdd - drop_p - bp2
+    vgs_n = bn2 - drop_n
+    points.update({
+        "bias_diode": small_signal(models, corner, devices["bias_diode"], nb, nb),
+        "bias_wide": small_signal(models, corner, devices["bias_wide"], nb - drop_b,
+                                  pb - drop_b, drop_b),
+        "bias_mirror": small_signal(models, corner, devices["bias_mirror"], vsg_mirror,
+                                    vsg_mirror),
+        "bias_mirror.nb": small_signal(models, corner, devices["bias_mirror"], vsg_mirror,
+                                       vdd - nb),
+        "bias_sink": small_signal(models, corner, devices["bias_sink"], nb, bp2),
+        "cascode_bias_p": small_signal(models, corner, devices["cascode_bias_p"], vsg_p, vsg_p,
+                                       drop_p),
+        "bias_source": small_signal(models, corner, devices["bias_source"], vsg_mirror,
+                                    vdd - bn2),
+        "cascode_bias_n": small_signal(models, corner, devices["cascode_bias_n"], vgs_n, vgs_n,
+                                       drop_n),
+    })
 
     for role, point in list(points.items()):
         for place, part in point.get("parts", {}).items():

@@ -106,7 +106,8 @@ def render(template, sizes, source=SIZES, environment=tables.TEMPLATES):
 
     try:
         return environment.get_template(template).render(
-            source=source, mos=mos, res=res, cmos=cmos, nmos=nmos, bank=bank, levels=LEVELS)
+            source=source, mos=mos, res=res, cmos=cmos, nmos=nmos, bank=bank, levels=LEVELS,
+            devices=devices)
     except ViewError:
         raise
     except Exception as error:

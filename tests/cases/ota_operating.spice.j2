@@ -28,18 +28,12 @@ let inner = v(xdut.m1x)
 echo "m1x_v = $&inner"
 
 * ----------------------------------------------------------------------------
-* Signal path devices
+* Every device with an operating point in the sizes
 * ----------------------------------------------------------------------------
 * ngspice gives a pfet's drain current positive from source to drain, so no
 * sign is changed and a device that conducts backwards reads negative.
-{% set devices = [
-    ("xmt", "nfet"), ("xm1", "nfet"), ("xm2", "nfet"),
-    ("xmf1", "pfet"), ("xmf2", "pfet"), ("xmc1", "pfet"), ("xmc2", "pfet"),
-    ("xmnc1", "nfet"), ("xmnc2", "nfet"),
-    ("xmm1a", "nfet"), ("xmm1b", "nfet"), ("xmm2a", "nfet"), ("xmm2b", "nfet"),
-] %}
-{% for name, kind in devices %}
-{% set device = "@m.xdut." ~ name ~ ".msky130_fd_pr__" ~ kind ~ "_01v8" %}
+{% for name, entry in devices.items() if entry.id_ua is defined %}
+{% set device = "@m.xdut." ~ name ~ ".m" ~ entry.model %}
 let current = 1e6 * {{ device }}[id]
 let gm = 1e6 * {{ device }}[gm]
 let gds = 1e9 * {{ device }}[gds]
