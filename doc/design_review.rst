@@ -246,9 +246,9 @@ and put the drawn sh_ota into the same loop.
      - Blocks settling, and leaves the tail_quarter fault without a catch.
      - sh_ota is re-sized for 60 degrees with S3 and S4 in the loop at
        slow_cold.
-     - Loop bench with the phase_margin row, and the settle bench. Not yet
-       built. The margin of sh_ota is measured on the schematic by
-       ``tests/test_ota_stability.py`` (section 7).
+     - Loop bench with the phase_margin row, built, and the settle bench,
+       not yet built. The drawn sh_ota misses the row at every corner
+       (section 7).
    * - T3
      - At power-up a 1.8 Mohm vcm with 9 pF settled with a 16 us time
        constant, so the first sample 20 us after a 10 us ramp was 37 mV
@@ -436,3 +436,36 @@ Making either node smaller raises the offset, and more headroom for the
 folding sources costs the gain at 1.4 V. The case is kept as the failing
 test ``tests/test_ota_stability.py::test_hold_loop_phase_margin``, listed in
 the pending list, until sh_ota is re-sized for the hold loop.
+
+The loop bench of the phase_margin row puts sh_ota into the bank as sized
+(CH of 3 pF, 0.3 pF on x, 0.2 pF on a, S3 and S4 of kit devices) with the
+1.2 pF load, and reads the margin by Tian's injection at vout 0.4, 0.9 and
+1.4 V. The figures below are those of the extracted sh_ota in
+``signoff run signoff/sample_hold.toml`` on 2026-12-25, with the worst
+level at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin and crossing, worst level
+     - Margin over the three levels
+   * - tt
+     - 44.9 degrees at 372 kHz (1.4 V)
+     - 44.9 to 45.0 degrees
+   * - slow_hot
+     - 47.7 degrees at 335 kHz (0.9 V)
+     - 47.7 to 48.0 degrees
+   * - slow_cold
+     - 41.2 degrees at 310 kHz (0.9 V)
+     - 41.2 to 41.7 degrees
+   * - fast_hot
+     - 47.1 degrees at 442 kHz (1.4 V)
+     - 47.1 to 47.3 degrees
+   * - fast_cold
+     - 41.6 degrees at 419 kHz (1.4 V)
+     - 41.6 to 41.7 degrees
+
+The crossing lies lower than in the injection deck above, because the
+smaller CH of the sized bank lowers the feedback factor, and the margin is
+about 5 degrees higher. The row still misses 60 degrees at every corner.

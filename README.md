@@ -20,7 +20,8 @@ The first run of either command creates a Python environment in `build/venv` fro
 | `make tables` | builds the gm/ID tables that are missing or out of date into `build/tables` (`python -m swegm tables`) |
 | `make charts` | draws the gm/ID charts at tt as SVG into `build/charts` |
 | `make bench-tables` | rebuilds every table and prints the build time, the lookup time, the finger-width spread and the lookup error against ngspice |
-| `make size` | sizes sh_ota and one bank into `design/sample_hold/sizes.toml` (`python -m swegm size --best`) |
+| `make size` | takes sh_ota as drawn (`design/sh_ota/drawn.toml`) and sizes one bank around it into `design/sample_hold/sizes.toml` (`python -m swegm size --ota design/sh_ota/drawn.toml`) |
+| `make views` | writes the netlist of sh_ota and the loop bench from `sizes.toml` into `build/views`, and `python -m swegm views --root .` renews the committed copies |
 
 ## 3 Tools
 
@@ -44,18 +45,18 @@ The repository is organised in the folders below.
 
 | Folder | Contents |
 |---|---|
-| `swegm` | Python package with the gm/ID tables, the layout writer, measurements and simulation runs (the equations and the sizer are planned) |
-| `design` | the netlist of each cell (sizes and xschem views are planned) |
+| `swegm` | Python package with the gm/ID tables, the design equations, the sizer, the views written from the sizes, the layout writer, measurements and simulation runs |
+| `design` | the netlist of each cell (that of sh_ota written from the sizes), the drawn sizes of sh_ota and the sizes of the sample-and-hold (xschem views are planned) |
 | `verilog` | the phase sequencer `sh_phases` and its Icarus testbench (planned) |
-| `benches` | sign-off testbenches |
+| `benches` | sign-off testbenches, of which `loop.spice` is written from the sizes |
 | `signoff` | sign-off configurations, locked limits and the pending list |
 | `tests` | pytest suite, with own inputs in `tests/cases` (outside files in `tests/fixtures` and fault patches in `tests/faults` are planned) |
-| `doc` | design review, and later the datasheet and short reports that name their runs |
+| `doc` | design review, the check of the sizer against ngspice, and later the datasheet and other short reports that name their runs |
 | `.ci` | the CI job `run` |
 
 ## 5 Measured figures
 
-The figures below are those of the OTA `sh_ota` after extraction (parasitics R and C), from `signoff run signoff/sample_hold.toml` run on 2026-12-25 on 8 cores, except the phase margin. The margin was measured on 2026-12-25 by Tian's injection at inn, with the deck of `tests/test_ota_stability.py` run on the netlist that `signoff extract` writes. The sign-off run ended in SIGNOFF OPEN, because the sample-and-hold around the OTA is not drawn yet and the items in `signoff/pending` are open.
+The figures below are those of the OTA `sh_ota` after extraction (parasitics R and C), from `signoff run signoff/sample_hold.toml` run on 2026-12-25 on 8 cores. The phase margin row is read from the loop bench of the same run, which breaks the hold loop at inn by Tian's injection with the bank as sized in `design/sample_hold/sizes.toml` (CH of 3 pF, 0.3 pF on x, 0.2 pF on a, S3 and S4 of kit devices) and the 1.2 pF load, at vout 0.4, 0.9 and 1.4 V. The sign-off run ended in SIGNOFF OPEN, because the sample-and-hold around the OTA is not drawn yet and the items in `signoff/pending` are open.
 
 | Figure | Value | Where | Limit |
 |---|---|---|---|
@@ -64,10 +65,10 @@ The figures below are those of the OTA `sh_ota` after extraction (parasitics R a
 | Input offset, mean - 3 sigma and mean + 3 sigma, 300 samples | -0.88 mV, +0.86 mV | tt | within 0.83 mV, missed |
 | Tail current 20 us after a supply ramp from 0 V | 1.10 uA | slow_cold, 100 us ramp | at least 0.8 uA, met |
 | Supply current of the OTA and its bias | 4.70 uA (tt), 6.84 uA | fast_hot | none on the OTA alone |
-| Phase margin of the hold loop (CH 4 pF, 1.2 pF load) | 39.7 degrees at 468 kHz (tt), 35.8 degrees at 385 kHz | slow_cold | 60 degrees planned, unmet |
+| Phase margin of the hold loop, worst of vout 0.4, 0.9 and 1.4 V | 44.9 degrees at 372 kHz (tt), 41.2 degrees at 310 kHz | slow_cold, vout 0.9 V | at least 60 degrees, missed |
 | Bounding box | 94.4 um x 195.3 um, 18438 um2 | | none on the OTA alone |
 
-The offset row meets its limit only by the draw of its 40 fixed-seed samples. The end dummies added to every matched row put eight more devices into the extracted netlist, which changed the samples but not the circuit, and the 40-sample sigma moved from 0.294 mV to 0.229 mV. A run of 300 samples (`signoff sim signoff/sample_hold.toml ota --corner tt --samples 300`, 2026-12-25) gives a sigma of 0.289 mV, which misses the row. The missed and unmet figures are listed in `signoff/pending` with their reasons, and doc/design_review.rst gives the design review of the plan and the status of each finding.
+The offset row meets its limit only by the draw of its 40 fixed-seed samples. The end dummies added to every matched row put eight more devices into the extracted netlist, which changed the samples but not the circuit, and the 40-sample sigma moved from 0.294 mV to 0.229 mV. A run of 300 samples (`signoff sim signoff/sample_hold.toml ota --corner tt --samples 300`, 2026-12-25) gives a sigma of 0.289 mV, which misses the row. The missed and unmet figures are listed in `signoff/pending` with their reasons, and the Design review of the sample-and-hold (in `doc`) gives the review of the plan and the status of each finding.
 
 ## 6 gm/ID tables
 
@@ -92,13 +93,13 @@ After the tables, `make tables` writes `build/tables/mismatch.json`, the Pelgrom
 
 ## 7 Sizer
 
-`make size` (`python -m swegm size --best`) sizes sh_ota and the switches and capacitors of one bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written.
+`python -m swegm size` sizes sh_ota and the switches and capacitors of one bank, and `--ota FILE` takes the OTA's sizes from FILE and sizes only the bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written.
 
 The equations are in `swegm.equations`. They are the gain error, feedback factor, tau_sample, tau_amp, slew rate, the 25% slewing rule and Ts at most Tclk/2.5 of ECE 517, Lecture 16 (sample-and-hold), sections Finite gain, Speed Consideration and Slewing in opamp, and the smallest capacitor whose kT/C noise stays below a given figure. Beside them are the terms of the design review: the output-referred offset, the slew current min(I_tail, 2 I_fold - I_tail), the hold-phase noise of every OTA device, the noise of the charge that Seq traps, the tracking time constant of a bank, the settling time of a step from slewing, linear settling, ringing at a given phase margin and the slow part of the mirror's pole-zero doublet, and the phase margin of the hold loop from its folding-node, mirror and switch poles. The worked case of the lecture (Av = 1250 for Cin = 0.5 pF, CH = 2 pF and 0.1%, 1000 with Cin = 0) is a test, and a planted patch that drops the (Cin/CH + 1) term must make that test fail (`[[fault]]` dropped_gain_term).
 
 The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
 
-The run of 2026-12-25 (`make size`) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. None of these figures has been compared with ngspice yet.
+The search run of 2026-12-25 (`python -m swegm size --best`) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. These figures come from the model, whose margin was later found 8 to 12 degrees high against ngspice.
 
 | Budget | Budget value | Nearest design | Corner |
 |---|---|---|---|
@@ -117,5 +118,12 @@ The model leaves out the points below.
 - Cin is taken as half of Cgs plus Cgd, Cgb and 0.3 pF of wiring on x.
 - Flicker noise and the cascodes' noise are left out, and the channel noise factor is 2/3.
 - The start-up devices are sized by rule and are outside the tables' width bin.
-- Devices in series (the drawn mirror) are not modelled.
+- The input pair's drain transcapacitance, a right-half-plane zero near 4 MHz for the drawn sh_ota, is not in the tables.
+- The inner node of the stacked mirror is left out of the hold loop's poles.
+
+## 8 Sizes of sh_ota
+
+The committed `design/sample_hold/sizes.toml` holds sh_ota as drawn, carried unchanged from `design/sh_ota/drawn.toml` by `make size`, with the bank that the sizer sizes around it. `design/sh_ota/sh_ota.spice` and `benches/loop.spice` are written from it by the jinja2 templates in `swegm/templates`, and the layout writer reads the netlist written from the same sizes. Sign-off holds both committed files equal to the ones `make views` has just written. For the drawn mirror, two devices in series, the lower device is looked up below the tables' first drain voltage of 50 mV by the forward and reverse currents of the EKV model, scaled to meet the table at 50 mV.
+
+Every figure that the sizer writes for sh_ota and its bank was compared with ngspice at tt and at the figure's worst corner by `tests/test_compare_ota.py`, `tests/test_compare_tracking.py`, `tests/test_compare_settling.py` and `tests/test_loop_bench.py` on 2026-12-25, and the report Sizer figures of sh_ota and ngspice (sections 2 to 5, in `doc`) gives each figure beside its ngspice run. The operating points, the currents, the gain at each level, the offset sigma, the tracking time constant, the sampled noise and the settling at slow_cold agree within their tolerances. The phase margin is 8 to 12 degrees high, the crossing 18% high, the settling at tt 25% short and the hold-phase noise half the simulated figure. These misses are failing tests listed in `signoff/pending`.
 
