@@ -9,6 +9,8 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import pytest
+
 from swegm import sizing, spice, views
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +30,16 @@ def corners(entry):
 
 def expected(name):
     return SIZES["expected"][name]
+
+
+def expected_cases(name):
+    """pytest cases (corner, expected value) of one figure in sizes.toml."""
+    return [pytest.param(corner, value, id=corner) for corner, value in corners(expected(name))]
+
+
+def corners_of(cases, place=0):
+    """Corners named by a list of cases, once each."""
+    return sorted({case.values[place] for case in cases})
 
 
 def render(template):

@@ -48,25 +48,20 @@ DEVICE_CASES = [
 ]
 
 
-def expected_cases(name):
-    return [pytest.param(corner, value, id=corner)
-            for corner, value in comparison.corners(comparison.expected(name))]
-
-
 GAIN_CASES = [pytest.param(index, corner, value, id=f"{name}-{corner}")
               for index, name in enumerate(GAINS)
               for corner, value in comparison.corners(comparison.expected(name))]
 
 
-def corners_of(cases, place):
-    return sorted({case.values[place] for case in cases})
+CURRENT_CASES = comparison.expected_cases("ota_current_ua")
+SLEW_CASES    = comparison.expected_cases("slew_current_ua")
+OFFSET_CASES  = comparison.expected_cases("offset_sigma_mv")
 
-
-OPERATING_CORNERS = sorted({"tt", *corners_of(DEVICE_CASES, 2),
-                            *corners_of(expected_cases("ota_current_ua"), 0)})
-SLEW_CORNERS = corners_of(expected_cases("slew_current_ua"), 0)
-GAIN_CORNERS = corners_of(GAIN_CASES, 1)
-OFFSET_CORNERS = corners_of(expected_cases("offset_sigma_mv"), 0)
+OPERATING_CORNERS = sorted({"tt", *comparison.corners_of(DEVICE_CASES, 2),
+                            *comparison.corners_of(CURRENT_CASES)})
+SLEW_CORNERS   = comparison.corners_of(SLEW_CASES)
+GAIN_CORNERS   = comparison.corners_of(GAIN_CASES, 1)
+OFFSET_CORNERS = comparison.corners_of(OFFSET_CASES)
 
 SLEW_MODELS = ("fake_ota_limits_2u_3u", "fake_ota_limits_3u_2u", "fake_ota_swapped")
 OFFSET_MODELS = ("fake_ota_gain1000", "fake_ota_gain2000", "fake_ota_drawn_offset")
@@ -263,14 +258,14 @@ def test_device_operating_point(runs, name, figure, corner, expected):
         f"{name} {figure} at {corner}: ngspice {simulated:.4g}, sizer {expected:.4g}"
 
 
-@pytest.mark.parametrize("corner, expected", expected_cases("ota_current_ua"))
+@pytest.mark.parametrize("corner, expected", CURRENT_CASES)
 def test_ota_supply_current(runs, corner, expected):
     simulated = single(runs[("operating", corner)], "idd_ua")
     assert simulated == pytest.approx(expected, rel=CURRENT), \
         f"ngspice {simulated:.4g} uA, sizer {expected:.4g} uA"
 
 
-@pytest.mark.parametrize("corner, expected", expected_cases("slew_current_ua"))
+@pytest.mark.parametrize("corner, expected", SLEW_CASES)
 def test_slew_current(runs, corner, expected):
     found = runs[("slew", corner)]
     source, sink = single(found, "source_ua"), single(found, "sink_ua")
@@ -290,7 +285,7 @@ def test_dc_gain(runs, index, corner, expected):
         f"ngspice {gains[index]:.2f} dB, sizer {expected:.2f} dB"
 
 
-@pytest.mark.parametrize("corner, expected", expected_cases("offset_sigma_mv"))
+@pytest.mark.parametrize("corner, expected", OFFSET_CASES)
 def test_offset_sigma(runs, corner, expected):
     simulated = offset_sigma(runs[("offset", corner)])
     assert simulated == pytest.approx(expected, rel=SIGMA), \

@@ -127,17 +127,8 @@ def steps_message(times):
 # Cases from sizes.toml
 # ----------------------------------------------------------------------------
 
-def expected_cases(name):
-    return [pytest.param(corner, value, id=corner)
-            for corner, value in comparison.corners(comparison.expected(name))]
-
-
-SETTLING_CASES = expected_cases("settling_ns")
-NOISE_CASES = expected_cases("noise_hold_uv")
-
-
-def corners_of(cases):
-    return [case.values[0] for case in cases]
+SETTLING_CASES = comparison.expected_cases("settling_ns")
+NOISE_CASES = comparison.expected_cases("noise_hold_uv")
 
 
 # ----------------------------------------------------------------------------
@@ -149,10 +140,10 @@ def runs(tmp_path_factory):
     settle, hold_noise = comparison.render(SETTLE), comparison.render(NOISE)
     review = render_with(SETTLE, REVIEW_BANK, REVIEW_SWITCH_OHM)
     requests = [(("settle", corner), settle, [OTA], corner)
-                for corner in corners_of(SETTLING_CASES)]
+                for corner in comparison.corners_of(SETTLING_CASES)]
     requests += [(("review", corner), review, [OTA], corner) for corner in REVIEW_CORNERS]
     requests += [(("noise", corner), hold_noise, [OTA], corner)
-                 for corner in corners_of(NOISE_CASES)]
+                 for corner in comparison.corners_of(NOISE_CASES)]
     requests += [
         (("settle", "model"), render_with(SETTLE, MODEL_BANK), [SETTLE_MODEL], "tt"),
         (("settle", "ringing"), render_with(SETTLE, MODEL_BANK, RINGING_SWITCH_OHM),

@@ -92,18 +92,9 @@ def largest(found, name):
 # Cases from sizes.toml
 # ----------------------------------------------------------------------------
 
-def expected_cases(name):
-    return [pytest.param(corner, value, id=corner)
-            for corner, value in comparison.corners(comparison.expected(name))]
-
-
-SAMPLE_CASES = expected_cases("tau_sample_ns")
-TRACK_CASES  = expected_cases("tau_track_ns")
-NOISE_CASES  = expected_cases("noise_sampled_uv")
-
-
-def corners_of(cases):
-    return [case.values[0] for case in cases]
+SAMPLE_CASES = comparison.expected_cases("tau_sample_ns")
+TRACK_CASES  = comparison.expected_cases("tau_track_ns")
+NOISE_CASES  = comparison.expected_cases("noise_sampled_uv")
 
 
 # ----------------------------------------------------------------------------
@@ -114,9 +105,12 @@ def corners_of(cases):
 def runs(tmp_path_factory):
     sample, bank, noise = (comparison.render(name) for name in (SAMPLE, BANK, NOISE))
     ideal_sample = render_ideal(SAMPLE, SAMPLE_S1_OHM, SAMPLE_CH_PF)
-    requests = [(("sample", corner), sample, [OTA], corner) for corner in corners_of(SAMPLE_CASES)]
-    requests += [(("bank", corner), bank, [], corner) for corner in corners_of(TRACK_CASES)]
-    requests += [(("noise", corner), noise, [], corner) for corner in corners_of(NOISE_CASES)]
+    requests = [(("sample", corner), sample, [OTA], corner)
+                for corner in comparison.corners_of(SAMPLE_CASES)]
+    requests += [(("bank", corner), bank, [], corner)
+                 for corner in comparison.corners_of(TRACK_CASES)]
+    requests += [(("noise", corner), noise, [], corner)
+                 for corner in comparison.corners_of(NOISE_CASES)]
     requests += [
         (("sample", "ideal"), ideal_sample, [GM_MODEL], "tt"),
         (("sample", "ringing"), ideal_sample, [RINGING_MODEL], "tt"),
