@@ -53,6 +53,8 @@ GAIN_CASES = [pytest.param(index, corner, value, id=f"{name}-{corner}")
               for corner, value in comparison.corners(comparison.expected(name))]
 
 
+PAIR_GM_CASES = [pytest.param(corner, value, id=corner)
+                 for corner, value in comparison.corners(SIZES["devices"]["xm1"]["gm_us"])]
 CURRENT_CASES = comparison.expected_cases("ota_current_ua")
 SLEW_CASES    = comparison.expected_cases("slew_current_ua")
 OFFSET_CASES  = comparison.expected_cases("offset_sigma_mv")
@@ -233,6 +235,20 @@ def test_operating_deck_reads_pair_gm_per_current(runs):
     assert 20 < ratio < 1 / THERMAL_VOLTAGE
 
 
+def test_pair_copy_sits_at_the_pair_bias(runs):
+    found = runs[("operating", "tt")]
+    for figure in ("id_ua", "gm_us"):
+        assert single(found, f"{figure}_copy") \
+            == pytest.approx(single(found, f"{figure}_xm1"), rel=1e-4)
+
+
+def test_pair_gm_at_the_terminals_is_the_model_gm(runs):
+    # At L = 5 um and gm/ID near 25 the kit's source and drain resistance
+    # takes less than 0.1% off gm, and the 1 Hz readout sees no capacitance.
+    found = runs[("operating", "tt")]
+    assert single(found, "gm_ac_us_xm1") == pytest.approx(single(found, "gm_us_copy"), rel=0.01)
+
+
 def test_operating_deck_reads_triode_gds(runs):
     # xmm1b sits in triode with VDS = v(m1x), about 40 mV. Its current is a
     # forward less a reverse part, so gds lies below the chord ID/VDS and
@@ -256,6 +272,13 @@ def test_device_operating_point(runs, name, figure, corner, expected):
     tolerance = CONDUCTANCE if figure == "gds_ns" else CURRENT
     assert simulated == pytest.approx(expected, rel=tolerance), \
         f"{name} {figure} at {corner}: ngspice {simulated:.4g}, sizer {expected:.4g}"
+
+
+@pytest.mark.parametrize("corner, expected", PAIR_GM_CASES)
+def test_pair_gm_from_small_signal(runs, corner, expected):
+    simulated = single(runs[("operating", corner)], "gm_ac_us_xm1")
+    assert simulated == pytest.approx(expected, rel=CURRENT), \
+        f"xm1 gm at {corner}: ngspice ac {simulated:.4g} uS, sizer {expected:.4g} uS"
 
 
 @pytest.mark.parametrize("corner, expected", CURRENT_CASES)

@@ -11,6 +11,19 @@ vr    vr  0  {{ bank.reset_level_v }}
 xdut  vdd 0 vr vr out sh_ota
 eout  out 0  xdut.o1 0 1
 
+* ----------------------------------------------------------------------------
+* Copy of the pair device xm1 for its gm at the terminals
+* ----------------------------------------------------------------------------
+* The copy sees the node voltages of xm1 through ideal sources, so it draws
+* nothing from vdd and loads no node of sh_ota. Its gate alone carries the
+* small signal.
+{% set pair = devices.xm1 %}
+vcg    cgate  vr      dc 0  ac 1
+ecd    cd     0       xdut.f1    0  1
+vcd    cd     cdrain  0
+ecs    csrc   0       xdut.tail  0  1
+xcopy  cdrain cgate   csrc 0  {{ pair.model }}  w={{ pair.w }}  l={{ pair.l }}  nf={{ pair.nf }}
+
 .control
 set num_threads=1
 op
@@ -41,6 +54,17 @@ echo "id_ua_{{ name }} = $&current"
 echo "gm_us_{{ name }} = $&gm"
 echo "gds_ns_{{ name }} = $&gds"
 {% endfor %}
+
+* ----------------------------------------------------------------------------
+* Pair gm at the terminals
+* ----------------------------------------------------------------------------
+let copy_current = 1e6 * @m.xcopy.m{{ pair.model }}[id]
+let copy_gm = 1e6 * @m.xcopy.m{{ pair.model }}[gm]
+echo "id_ua_copy = $&copy_current"
+echo "gm_us_copy = $&copy_gm"
+ac lin 1 1 1
+let terminal = 1e6 * real(i(vcd))
+echo "gm_ac_us_xm1 = $&terminal"
 .endc
 
 .end

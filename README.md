@@ -85,6 +85,8 @@ The grid is given in the table below. PMOS values are stored with positive volta
 
 Each point holds ID, gm, gds, gmb, VTH and the capacitances Cgg, Cgs, Cgd, Cdd and Css of one 10 um finger (nf = 1), in the kit's widest width bin, with 0.29 um of contacted diffusion on each side. The capacitances include overlap and, for Cdd and Css, the junction, so Cgg equals the gate capacitance of an AC analysis. Lookups interpolate with scipy's pchip, in log L, with ID, gm and gds as logarithms. A point outside the grid, or a ratio that is not reached at that L, VDS and VSB, raises an error.
 
+The tables hold the model's own gm and capacitances, as ngspice reports them for the device. The kit's source and drain resistance lowers the gm seen at the terminals, which a small-signal AC analysis reads. For one 10 um finger at tt and VDS = 0.9 V, the terminal gm at L = 0.15 um is 0.7% below the model's at gm/ID = 15 and 3 to 4% below at gm/ID from 1 to 3 in nfet_01v8, and up to 7% below at gm/ID = 1.3 in pfet_01v8. At gm/ID of 15 or more, or at L of 0.5 um and more in moderate inversion, the two differ by less than 1% (single-device AC analyses at 1 Hz, 2026-12-25). The operating testbench of sh_ota reads the pair's gm both ways, and at L = 5 um they agree within 0.01% (tests/test_compare_ota.py, 2026-12-25).
+
 The kit bins its models by finger width, so ID/W depends on the finger. At L = 1 um and VDS = 0.9 V at tt, a 1 um finger carries 11 to 18% less current per width than the 10 um finger of the tables in nfet_01v8, and 44 to 310% more in pfet_01v8, from gm/ID of 6 to 20 (`make bench-tables`, 2026-12-25). A device with narrower fingers must be looked up with this in mind.
 
 Between grid lengths, the kit's bins bend the curves, so lookups are less exact there than along the other axes. Against ngspice operating points at 200 random points a device at tt, gm/ID from 3 to 25, the largest error of ID was 2.2% (nfet_01v8 at L = 0.265 um) and of gds 8.4% (pfet_01v8 at L = 0.52 um), with 95% of the points within 0.5% for ID and 2.6% for gds (`make bench-tables`, 2026-12-25, after the VSB axis was extended to 1.5 V). The 26 tables then took 58 s to build on 8 cores. Lengths on the grid avoid this error.
