@@ -9,7 +9,7 @@ from swegm import spice, tables
 
 def operating_points(device, corner, temperature, points, folder, width=tables.FINGER_WIDTH,
                      kit=tables.KIT):
-    """ID, gm, gds (op) and Cgg (AC gate current) at each point, PMOS positive."""
+    """ID, gm, gds, gmb (op) and Cgg (AC gate current) at each point, PMOS positive."""
     tables.check_request(device, corner, temperature)
     model, sign = tables.DEVICES[device]
     for point in points:
@@ -25,7 +25,7 @@ def operating_points(device, corner, temperature, points, folder, width=tables.F
     results = []
     for index in range(len(points)):
         row = {}
-        for name in ("id", "gm", "gds", "cgg"):
+        for name in ("id", "gm", "gds", "gmb", "cgg"):
             values = found.get(f"{name}_{index}")
             if not values or len(values) != 1:
                 raise spice.SpiceError(f"ngspice printed no single {name} of point {index} "

@@ -16,7 +16,8 @@ op
 let id_{{ loop.index0 }} = @m.xm{{ loop.index0 }}.m{{ model }}[id]
 let gm_{{ loop.index0 }} = @m.xm{{ loop.index0 }}.m{{ model }}[gm]
 let gds_{{ loop.index0 }} = @m.xm{{ loop.index0 }}.m{{ model }}[gds]
-print id_{{ loop.index0 }} gm_{{ loop.index0 }} gds_{{ loop.index0 }}
+let gmb_{{ loop.index0 }} = @m.xm{{ loop.index0 }}.m{{ model }}[gmbs]
+print id_{{ loop.index0 }} gm_{{ loop.index0 }} gds_{{ loop.index0 }} gmb_{{ loop.index0 }}
 {% endfor %}
 
 * gate capacitance from the AC gate current at 1 kHz
