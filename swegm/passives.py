@@ -90,6 +90,18 @@ def plate(sides, capacitances):
     return float(per_area), float(per_perimeter)
 
 
+def temperature_coefficient(change, temperatures):
+    """Greatest relative change per kelvin from the first temperature, one row each."""
+    if (len(temperatures) < 2 or len(change) != len(temperatures)
+            or temperatures[0] in temperatures[1:] or not all(change[1:])):
+        raise PassivesError("a temperature coefficient needs a row of changes at each of two "
+                            "temperatures or more")
+    nominal = temperatures[0]
+    return max(abs(value) / abs(temperature - nominal)
+               for row, temperature in zip(change[1:], temperatures[1:])
+               for value in row)
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
@@ -136,7 +148,6 @@ def measure(record, work):
             raise PassivesError(f"ngspice printed no single positive {name} (see {work})")
         return values[0]
 
-    nominal = temperatures[0]
     resistors, capacitors = {}, {}
     for corner in record["corners"]:
         resistance = [[single(f"r_{corner}_{step}_{index}")
@@ -145,11 +156,9 @@ def measure(record, work):
         per_length, end = split(record["lengths"], resistance[0])
         change = [[value / reference - 1 for value, reference in zip(row, resistance[0])]
                   for row in resistance]
-        coefficient = max(abs(value) / abs(temperature - nominal)
-                          for row, temperature in zip(change[1:], temperatures[1:])
-                          for value in row)
         resistors[corner] = {"resistance": resistance, "ohm_per_m": per_length,
-                             "end_ohm": end, "change": change, "tc_per_kelvin": coefficient}
+                             "end_ohm": end, "change": change,
+                             "tc_per_kelvin": temperature_coefficient(change, temperatures)}
 
         capacitance = [single(f"c_{corner}_{index}") for index in range(len(record["sides"]))]
         per_area, per_perimeter = plate([(side, side) for side in record["sides"]], capacitance)
