@@ -7,11 +7,15 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 
-from swegm import operating, tables
+from swegm import operating, spice, tables
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # ----------------------------------------------------------------------------
 # Points off every grid line, weak, moderate and strong inversion
@@ -31,7 +35,11 @@ POINTS = {
 # gm/ID bounds of weak, moderate and strong inversion, 1/V
 INVERSION = ((20, 40), (8, 20), (0, 8))
 
-TOLERANCE = {"id": 0.02, "gm": 0.02, "gds": 0.05, "cgg": 0.05}
+TOLERANCE = {"id": 0.02, "gm": 0.02, "gds": 0.05, "gmb": 0.05, "cgg": 0.05}
+
+# Deep in weak inversion gds and gmb double from one VGS grid line to the next,
+# so a lookup between them tests how they are interpolated.
+DEEP = {"nfet_01v8": (4.6, 0.2125, 0.925, 0.1), "pfet_01v8": (4.6, 0.6125, 0.925, 0.1)}
 
 
 def off_grid(value, grid):
@@ -59,7 +67,22 @@ def test_lookup_agrees_with_ngspice(request_, tmp_path):
         assert least < found["gm"] / found["id"] < most, (point, found)
         for name, tolerance in TOLERANCE.items():
             looked = table.look(name, point["l"], point["vds"], point["vsb"], vgs=point["vgs"])
-            assert looked == pytest.approx(found[name], rel=tolerance), (name, point)
+            assert looked == pytest.approx(found[name], rel=tolerance, abs=0), (name, point)
+
+
+@pytest.mark.parametrize("device", list(DEEP))
+def test_weak_inversion_conductances_agree_with_ngspice(typical, device, tmp_path):
+    l, vgs, vds, vsb = DEEP[device]
+    for value, grid in ((l, tables.LENGTHS), (vgs, tables.GATE), (vds, tables.DRAIN),
+                        (vsb, tables.BODY)):
+        assert off_grid(value, grid)
+
+    point = {"l": l, "vgs": vgs, "vds": vds, "vsb": vsb}
+    (found,) = operating.operating_points(device, "tt", 27, [point], tmp_path)
+    assert found["gm"] / found["id"] > 25
+    for name in ("gds", "gmb"):
+        looked = typical[device].look(name, l, vds, vsb, vgs=vgs)
+        assert looked == pytest.approx(found[name], rel=TOLERANCE[name], abs=0), name
 
 
 # ----------------------------------------------------------------------------
@@ -79,11 +102,33 @@ def test_named_ratios_follow_their_definitions(typical):
     table = typical["nfet_01v8"]
     found = {name: table.look(name, 2.0, 0.9, 0.2, vgs=0.7)
              for name in ("id", "gm", "gds", "cgg", "ft", "vdsat", "id/w", "cgg/w", "gm/gds")}
-    assert found["ft"] == pytest.approx(found["gm"] / (2 * math.pi * found["cgg"]), rel=1e-9)
-    assert found["vdsat"] == pytest.approx(2 * found["id"] / found["gm"], rel=1e-9)
-    assert found["id/w"] == pytest.approx(found["id"] / tables.FINGER_WIDTH, rel=1e-9)
-    assert found["cgg/w"] == pytest.approx(found["cgg"] / tables.FINGER_WIDTH, rel=1e-9)
-    assert found["gm/gds"] == pytest.approx(found["gm"] / found["gds"], rel=1e-9)
+    assert found["ft"] == pytest.approx(found["gm"] / (2 * math.pi * found["cgg"]), rel=1e-9,
+                                        abs=0)
+    assert found["vdsat"] == pytest.approx(2 * found["id"] / found["gm"], rel=1e-9, abs=0)
+    assert found["id/w"] == pytest.approx(found["id"] / tables.FINGER_WIDTH, rel=1e-9, abs=0)
+    assert found["cgg/w"] == pytest.approx(found["cgg"] / tables.FINGER_WIDTH, rel=1e-9, abs=0)
+    assert found["gm/gds"] == pytest.approx(found["gm"] / found["gds"], rel=1e-9, abs=0)
+
+
+# A comparison without abs=0 passes a capacitance of twice the expected value,
+# because pytest.approx adds an absolute 1e-12 to every tolerance.
+def test_doubled_capacitance_fails_in_a_copy(pytester):
+    source = Path(__file__).read_text()
+    start = source.index("def test_named_ratios_follow_their_definitions")
+    function = source[start:source.index("\n\n\n", start)]
+    expected = 'pytest.approx(found["cgg"] / tables.FINGER_WIDTH'
+    assert function.count(expected) == 1
+    doubled = function.replace(expected, expected.replace("(", "(2 * ", 1))
+
+    (pytester.path / "build").symlink_to(Path(__file__).resolve().parent.parent / "build")
+    chosen = ("-k", "test_named_ratios_follow_their_definitions", "-p", "no:cacheprovider")
+    pytester.makepyfile(test_copy=source)
+    pytester.runpytest(*chosen).assert_outcomes(passed=1)
+
+    pytester.makepyfile(test_copy=source.replace(function, doubled))
+    result = pytester.runpytest(*chosen)
+    result.assert_outcomes(failed=1)
+    assert 'found["cgg/w"] == pytest.approx(2 * found["cgg"]' in result.stdout.str()
 
 
 def test_density_rises_with_vgs(typical):
@@ -102,7 +147,9 @@ def test_local_pchip_matches_the_whole_grid(typical):
     points += [(math.log(generator.uniform(0.15, 20)), generator.uniform(0, 0.9),
                 generator.uniform(0.05, 1.8)) for _ in range(5)]
     for point in points:
-        assert np.allclose(table._across(point), whole([point])[0], rtol=0, atol=1e-12)
+        expected = whole([point])[0]
+        difference = np.abs(table._across(point) - expected)
+        assert np.all(difference <= 1e-12 * np.minimum(1, np.abs(expected)))
 
 
 # ----------------------------------------------------------------------------
@@ -137,6 +184,58 @@ def test_vgs_at_takes_the_highest_crossing(shape, low, high):
 def test_vgs_at_finds_an_exact_grid_value():
     table = made_up_table(lambda vgs: vgs)
     assert table.vgs_at("vth", 1.5, 1.0, 0.6, 0.2) == pytest.approx(1.5, abs=1e-9)
+
+
+# vth takes 0.5 exactly on one grid line and again between two others
+@pytest.mark.parametrize("exact, crossing, found", [
+    (0.4, 1.25, 1.25),
+    (1.5, 0.65, 1.5),
+], ids=["exact_below", "exact_above"])
+def test_vgs_at_takes_the_higher_of_an_exact_value_and_a_crossing(exact, crossing, found):
+    table = made_up_table(lambda vgs: 0.5 + (vgs - exact) * (vgs - crossing))
+    assert exact in table.gates
+    assert table.vgs_at("vth", 0.5, 1.0, 0.6, 0.2) == pytest.approx(found, abs=0.005)
+
+
+# ----------------------------------------------------------------------------
+# Diffusion and sweep
+# ----------------------------------------------------------------------------
+
+# 0.29 um of contacted diffusion: 10 um finger 2.9 um2 and 2 (10 + 0.29) um,
+# 3 um finger 0.87 um2 and 2 (3 + 0.29) um
+@pytest.mark.parametrize("width, area, perimeter", [(10.0, 2.9, 20.58), (3.0, 0.87, 6.58)])
+def test_diffusion_of_a_finger_matches_a_hand_calculation(width, area, perimeter):
+    assert tables.diffusion(width) == {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+# A sweep of one length and body bias, read as make tables reads it, against
+# the gate currents of an AC run with the same device at the same bias
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_swept_cgs_and_cgd_match_ac_gate_currents(device, tmp_path, monkeypatch):
+    length, vds, gates = 0.5, 0.9, (0.0, 0.3, 0.6, 0.9, 1.2, 1.8)
+    monkeypatch.setattr(tables, "LENGTHS", (length,))
+    monkeypatch.setattr(tables, "BODY", (0.0,))
+    record = tables.expected_record(device, "tt", 27)
+    arrays = tables.read_sweep(tables.run_sweep(tables.sweep_deck(record), tmp_path / "sweep"),
+                               record)
+
+    model, sign = tables.DEVICES[device]
+    template = jinja2.Environment(trim_blocks=True, lstrip_blocks=True,
+                                  undefined=jinja2.StrictUndefined).from_string(
+        (CASES / "gate_ac.spice.j2").read_text())
+    deck = template.render(model=model, sign=sign, header=spice.process_header("tt", 27),
+                           width=tables.FINGER_WIDTH, length=length,
+                           diffusion=tables.diffusion(tables.FINGER_WIDTH), vds=vds, gates=gates,
+                           frequency="1k")
+    found = spice.run(deck, tmp_path / "ac")
+
+    drain = tables.DRAIN.index(vds)
+    for index, vgs in enumerate(gates):
+        gate = tables.GATE.index(vgs)
+        for name in ("cgs", "cgd"):
+            swept = arrays[name][0, 0, drain, gate]
+            measured = found[f"{name}_{index}"][0]
+            assert swept == pytest.approx(measured, rel=TOLERANCE["cgg"], abs=0), (name, vgs)
 
 
 # ----------------------------------------------------------------------------
@@ -251,11 +350,25 @@ def test_missing_table_fails(tmp_path):
     (lambda arrays: arrays.update(gm=arrays["gm"][:, :, :, :10]), "shape"),
     (lambda arrays: arrays["cgg"].__setitem__((0, 0, 0, 0), np.nan), "not finite"),
     (lambda arrays: arrays["id"].__setitem__((0, 0, 0, 0), -1e-9), "must stay positive"),
+    (lambda arrays: arrays["id"].__setitem__((20, 3, 18, 40), 0), "holds id of 0, which must"),
+    (lambda arrays: arrays["gds"].__setitem__((38, 6, 35, 72), 0), "holds gds of 0, which must"),
 ])
 def test_garbled_arrays_fail(tmp_path, change, message):
     copy_table(tmp_path, arrays_change=change)
     with pytest.raises(tables.TableError, match=message):
         tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+# The error names the table and the quantity that holds the value.
+@pytest.mark.parametrize("name, value", [("id", np.nan), ("gmb", np.nan), ("cgs", np.nan),
+                                         ("vth", np.nan), ("css", np.inf), ("gm", -np.inf)])
+def test_table_with_a_value_that_is_not_finite_fails(tmp_path, name, value):
+    path = copy_table(tmp_path, arrays_change=lambda arrays: arrays[name].__setitem__(
+        (20, 3, 18, 40), value))
+    with pytest.raises(tables.TableError) as error:
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+    assert type(error.value) is tables.TableError
+    assert str(error.value) == f"table {path} holds a value of {name} that is not finite"
 
 
 @pytest.mark.parametrize("change", [
