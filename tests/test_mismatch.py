@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from swegm import mismatch, tables
+from swegm import mismatch, spice, tables
 
 # Coefficient bounds in mV um
 BOUNDS = {"nfet_01v8": (2, 10), "pfet_01v8": (3, 20)}
@@ -23,6 +24,38 @@ def copy_record(tmp_path, change=None):
     if change:
         change(record)
     (tmp_path / mismatch.NAME).write_text(json.dumps(record))
+
+
+def small_record(devices=tuple(tables.DEVICES)):
+    """The record of make tables, cut to 10/1 um pairs of the given devices."""
+    record = mismatch.expected_record()
+    return {**record, "sizes": [[10.0, 1.0, 1]],
+            "devices": {device: record["devices"][device] for device in devices}}
+
+
+def sample_with(record, folder, pairs, change=None):
+    """Runs sample(), keeping every value it reads and changing one if asked."""
+    readings = {}
+    original = mismatch.read_op
+
+    def reading(raw):
+        value = original(raw)
+
+        def read(name):
+            found = value(change.get(name, name) if change else name)
+            readings[Path(raw).name, name] = found
+            return found
+
+        return read
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(mismatch, "read_op", reading)
+        return mismatch.sample(record, folder, pairs=pairs), readings
+
+
+@pytest.fixture(scope="module")
+def small_run(tmp_path_factory):
+    return sample_with(small_record(), tmp_path_factory.mktemp("pairs"), pairs=4)
 
 
 # ----------------------------------------------------------------------------
@@ -54,6 +87,19 @@ def test_fit_without_points_fails():
 # Built record
 # ----------------------------------------------------------------------------
 
+def test_pairs_run_at_tt_and_27_c():
+    record = mismatch.expected_record()
+    assert (record["corner"], record["temperature"]) == ("tt", 27)
+    assert record["models"] == tables.model_stamps("tt")
+
+    typical = {f".include {path}" for path in spice.model_files("tt")}
+    _, circuits = mismatch.decks(record, 2)
+    for text in circuits.values():
+        lines = text.splitlines()
+        assert {line for line in lines if line.startswith(".include")} == typical
+        assert ".temp 27" in lines
+
+
 @pytest.mark.parametrize("device", list(tables.DEVICES))
 def test_coefficients_are_physical(built, device):
     pelgrom = built[device]
@@ -64,7 +110,7 @@ def test_coefficients_are_physical(built, device):
         assert (point.w, point.l, point.nf) == (w, l, nf)
         assert point.w / point.nf == tables.FINGER_WIDTH
         assert point.samples >= 300
-        assert point.id == pytest.approx(mismatch.CURRENT_PER_SQUARE * w / l, rel=1e-6)
+        assert point.id == pytest.approx(mismatch.CURRENT_PER_SQUARE * w / l, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("device", list(tables.DEVICES))
@@ -99,6 +145,23 @@ def test_seed_repeats_and_every_instance_draws(tmp_path):
         assert np.array_equal(group["dvgs"], second[name]["dvgs"])
         assert np.array_equal(group["ratio"], second[name]["ratio"])
         assert np.all(group["dvgs"] != 0) and np.all(group["ratio"] != 0)
+
+
+# Both figures of a pair are side a against side b, VGS of the diodes and
+# currents of the devices at the nominal VGS.
+def test_pair_figures_take_side_a_against_side_b(small_run):
+    samples, readings = small_run
+    for group in samples.values():
+        raw, sign = group["raw"], group["sign"]
+        for pair in range(4):
+            side = {name: readings[raw, f"v(k_{pair}{name})"] * sign for name in "ab"}
+            assert group["dvgs"][pair] == pytest.approx(side["a"] - side["b"], rel=1e-12, abs=0)
+            current = {name: readings[raw, f"i(vm_{pair}{name})"] for name in "ab"}
+            assert group["ratio"][pair] == pytest.approx(current["a"] / current["b"] - 1,
+                                                         rel=1e-12, abs=0)
+
+        # a few mV at 10/1 um, beside a VGS of 0.5 to 1 V
+        assert np.all(np.abs(group["dvgs"]) < 0.05 * group["vgs"])
 
 
 # ----------------------------------------------------------------------------
@@ -143,6 +206,36 @@ def test_record_without_a_fit_fails(tmp_path):
     copy_record(tmp_path, lambda record: record["results"].pop("pfet_01v8"))
     with pytest.raises(mismatch.MismatchError, match="lacks 'pfet_01v8'"):
         mismatch.load(tmp_path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda points: points.pop(),
+    lambda points: points.append(dict(points[-1])),
+], ids=["short", "long"])
+def test_record_with_another_number_of_points_fails(tmp_path, change):
+    copy_record(tmp_path, lambda record: change(record["results"]["pfet_01v8"]["points"]))
+    with pytest.raises(mismatch.MismatchError, match="holds no valid fit of pfet_01v8"):
+        mismatch.load(tmp_path)
+
+
+# Without mismatch every instance is nominal, so the pairs share their figures.
+def test_pairs_without_mismatch_fail(tmp_path, monkeypatch):
+    header = spice.process_header
+    monkeypatch.setattr(spice, "process_header",
+                        lambda *args, **options: header(*args, **{**options, "mismatch": False}))
+    with pytest.raises(mismatch.MismatchError, match="10/1: instances share a VGS"):
+        mismatch.sample(small_record(["nfet_01v8"]), tmp_path, pairs=3)
+
+
+@pytest.mark.parametrize("shared, message", [
+    ({"v(k_1b)": "v(k_1a)"}, "share a VGS"),
+    ({"v(k_2a)": "v(k_0b)"}, "share a VGS"),
+    ({"i(vm_1b)": "i(vm_1a)"}, "share a drain current"),
+    ({"i(vm_2a)": "i(vm_0b)"}, "share a drain current"),
+], ids=["vgs_in_a_pair", "vgs_across_pairs", "current_in_a_pair", "current_across_pairs"])
+def test_one_shared_draw_fails(tmp_path, shared, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        sample_with(small_record(["nfet_01v8"]), tmp_path, pairs=3, change=shared)
 
 
 def test_made_up_kit_fails_and_writes_nothing(tmp_path):
