@@ -170,11 +170,14 @@ def sample(record, work, pairs=None):
                           for pair in range(pairs)])
 
         # A shared draw would show as two equal voltages or currents.
+        size = f"{group['model']} W/L {group['w']:g}/{group['l']:g}"
         for label, values in (("VGS", diode), ("drain current", drain)):
-            if np.unique(values).size != values.size or not np.all(np.isfinite(values)):
-                raise MismatchError(f"{group['model']} W/L {group['w']:g}/{group['l']:g}: "
-                                    f"instances share a {label}, so not every one has its "
-                                    f"own draw (see {work})")
+            if not np.all(np.isfinite(values)):
+                raise MismatchError(f"{size}: ngspice gave a {label} that is not finite "
+                                    f"(see {work})")
+            if np.unique(values).size != values.size:
+                raise MismatchError(f"{size}: instances share a {label}, so not every one "
+                                    f"has its own draw (see {work})")
         samples[name] = {**group, **nominal, "dvgs": diode[:, 0] - diode[:, 1],
                          "ratio": drain[:, 0] / drain[:, 1] - 1}
         raw.unlink()

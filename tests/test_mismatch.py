@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +34,7 @@ def small_record(devices=tuple(tables.DEVICES)):
             "devices": {device: record["devices"][device] for device in devices}}
 
 
-def sample_with(record, folder, pairs, change=None):
+def sample_with(record, folder, pairs, change=None, replace=None):
     """Runs sample(), keeping every value it reads and changing one if asked."""
     readings = {}
     original = mismatch.read_op
@@ -43,6 +44,8 @@ def sample_with(record, folder, pairs, change=None):
 
         def read(name):
             found = value(change.get(name, name) if change else name)
+            if replace and name in replace:
+                found = replace[name]
             readings[Path(raw).name, name] = found
             return found
 
@@ -236,6 +239,15 @@ def test_pairs_without_mismatch_fail(tmp_path, monkeypatch):
 def test_one_shared_draw_fails(tmp_path, shared, message):
     with pytest.raises(mismatch.MismatchError, match=message):
         sample_with(small_record(["nfet_01v8"]), tmp_path, pairs=3, change=shared)
+
+
+@pytest.mark.parametrize("replace, message", [
+    ({"v(k_1b)": math.nan}, "VGS that is not finite"),
+    ({"i(vm_0a)": math.inf}, "drain current that is not finite"),
+], ids=["vgs_nan", "current_inf"])
+def test_draw_that_is_not_finite_fails(tmp_path, replace, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        sample_with(small_record(["nfet_01v8"]), tmp_path, pairs=3, replace=replace)
 
 
 def test_made_up_kit_fails_and_writes_nothing(tmp_path):
