@@ -1272,7 +1272,7 @@ def shortfall(found):
     return len(found), total
 
 
-def _design(models, budget, point, ch, density):
+def _design(models, budget, point, ch, density, switches):
     tail_ratio, fold_extra, mirror_length, fold_length, fold_drain, split, cascode = point
     devices, resistors, currents = size_ota(models, budget, *point)
     vr = budget.conditions["reset_level_v"]
@@ -1282,8 +1282,14 @@ def _design(models, budget, point, ch, density):
                      "fold_length": fold_length, "fold_drain": fold_drain,
                      "offset_split": split, "cascode_length": cascode[0],
                      "cascode_gm_id": cascode[1]})
-    design.switches = size_switches(models, budget, ch, vr, SWITCH_CROSSING)
+    design.switches = {name: dict(parts) for name, parts in switches.items()}
     return design
+
+
+def screening_corners(corners):
+    """Names of the corners of the lowest supply, where headroom and speed are worst."""
+    lowest = min(corner.vdd for corner in corners.values())
+    return [name for name, corner in corners.items() if corner.vdd == lowest]
 
 
 def size(models, budget, report=None, finalists=30):
@@ -1297,14 +1303,17 @@ def size(models, budget, report=None, finalists=30):
     """
     ch = hold_capacitor(budget)
     density = models.passives.capacitance(100.0, 100.0, "typical") / 1e4
-    # headroom and speed are worst at the lowest supply
-    lowest = min(corner.vdd for corner in models.corners.values())
-    screen = [name for name, corner in models.corners.items() if corner.vdd == lowest]
+    screen = screening_corners(models.corners)
     order = _corner_order(models.corners, budget)
+
+    # The switches do not depend on the point, and a tracking window they
+    # cannot meet must stop the sizer here rather than skip every point.
+    switches = size_switches(models, budget, ch, budget.conditions["reset_level_v"],
+                             SWITCH_CROSSING)
     ranked = []
     for index, point in enumerate(candidates()):
         try:
-            design = _design(models, budget, point, ch, density)
+            design = _design(models, budget, point, ch, density, switches)
             found = {name: corner_figures(models, models.corners[name], design, budget)
                      for name in screen}
         except (SizingError, tables.TableError, equations.EquationError):
@@ -1321,7 +1330,7 @@ def size(models, budget, report=None, finalists=30):
 
     best = None
     for _, _, point in ranked[:finalists]:
-        design = _design(models, budget, point, ch, density)
+        design = _design(models, budget, point, ch, density, switches)
         try:
             found = {name: corner_figures(models, models.corners[name], design, budget)
                      for name in order}

@@ -63,6 +63,7 @@ SPEC_CASES = {
     "negative supply":  ("vdd     = 1.80", "vdd     = -1.80", "must be positive"),
     "missing limit":    ("max    = 2000\n", "\n", "max is missing"),
     "garbled":          ("[[corner]]", "[[corner]", "is not TOML"),
+    "no corner tt":     ('name    = "tt"', 'name    = "typical"', "no corner tt"),
 }
 
 BUDGET_CASES = {
@@ -85,6 +86,8 @@ BUDGET_CASES = {
                          "parts add up to 2 mV"),
     "unknown corner":   ('tracking_corner      = "slow_cold"', 'tracking_corner      = "slow_warm"',
                          "tracking_corner = 'slow_warm' is an unknown corner"),
+    "offset factor":    ("offset_factor        = 1.1", "offset_factor        = 0.999",
+                         "offset_factor = 0.999 must be at least 1"),
 }
 
 
@@ -102,7 +105,7 @@ def test_bad_specification_fails_in_one_line(case, tmp_path, capsys):
     status, error, output = _run_size(tmp_path, capsys, "--spec", str(spec))
     assert status == 1
     assert len(error) == 1 and error[0].startswith("swegm size: ")
-    assert message in error[0]
+    assert str(spec) in error[0] and message in error[0]
     assert not output.exists()
 
 
@@ -113,8 +116,30 @@ def test_bad_budget_fails_in_one_line(case, tmp_path, capsys):
     status, error, output = _run_size(tmp_path, capsys, "--budget", str(budget))
     assert status == 1
     assert len(error) == 1 and error[0].startswith("swegm size: ")
-    assert message in error[0]
+    assert str(budget) in error[0] and message in error[0]
     assert not output.exists()
+
+
+def test_specification_without_tt_is_refused(tmp_path):
+    spec = _edit(SPEC, 'name    = "tt"', 'name    = "typical"', tmp_path / "limits.toml")
+    with pytest.raises(sizing.SizingError, match="no corner tt"):
+        sizing.read_spec(spec)
+    corners, _ = sizing.read_spec(SPEC)
+    assert "tt" in corners
+
+
+def test_offset_factor_of_exactly_one_is_read_and_leaves_no_room_for_cx(tmp_path):
+    corners, rows = sizing.read_spec(SPEC)
+    exact = _edit(BUDGET, "offset_factor        = 1.1", "offset_factor        = 1",
+                  tmp_path / "exact.toml")
+    below = _edit(BUDGET, "offset_factor        = 1.1", "offset_factor        = 0.999",
+                  tmp_path / "below.toml")
+    budget = sizing.read_budget(exact, corners, rows)
+    assert budget.conditions["offset_factor"] == 1.0
+    with pytest.raises(sizing.SizingError, match="offset_factor of 1 leaves no room"):
+        sizing.hold_capacitor(budget)
+    with pytest.raises(sizing.SizingError, match="offset_factor = 0.999 must be at least 1"):
+        sizing.read_budget(below, corners, rows)
 
 
 def test_missing_spec_and_budget_fail(tmp_path, capsys):
@@ -176,6 +201,119 @@ def test_margin_short_by_a_tenth_counts_as_much_as_current_over_by_a_tenth():
     margin = [("phase_margin_deg", "slow_cold", 54.0, 60.0)]
     current = [("supply_current_ua", "fast_hot", 11.0, 10.0)]
     assert sizing.shortfall(margin) == pytest.approx(sizing.shortfall(current))
+
+
+# ----------------------------------------------------------------------------
+# Tracking window of the switches
+# ----------------------------------------------------------------------------
+
+TRACKING = ("s1", "seq", "s1_prime", "s2")
+
+
+def _window(budget, ticks):
+    changed = copy.deepcopy(budget)
+    changed.conditions["tracking_ticks"] = ticks
+    return changed
+
+
+def _ticks_for(budget, ch, resistance):
+    """Tracking ticks that settle the largest step through a series resistance."""
+    conditions = budget.conditions
+    ratio = conditions["hold_step_v"] / (conditions["track_accuracy_mv"] * 1e-3)
+    return math.log(ratio) * (ch / 2) * resistance * conditions["clock_mhz"] * 1e6
+
+
+def _switches(models, budget, ch):
+    return sizing.size_switches(models, budget, ch, budget.conditions["reset_level_v"],
+                                sizing.SWITCH_CROSSING)
+
+
+def test_window_just_too_short_for_the_source_resistance_fails(models, budget):
+    # The window below which no switch width can help, from the source alone
+    ch = sizing.hold_capacitor(budget)
+    least = _ticks_for(budget, ch, budget.conditions["source_ohm"])
+    with pytest.raises(sizing.BudgetError) as caught:
+        _switches(models, _window(budget, least * (1 - 1e-6)), ch)
+    assert caught.value.budget == "tracking_ticks"
+    switches = _switches(models, _window(budget, least * (1 + 1e-6)), ch)
+    assert all(switches[name]["n"].w > 100 * sizing.FINGER_MIN for name in TRACKING)
+
+
+def test_window_just_long_enough_keeps_the_switches_at_the_floor(models, budget):
+    # Each tracking switch at the floor width has a resistance that must fit
+    # its share of what the window leaves beside the source.
+    ch = sizing.hold_capacitor(budget)
+    conditions = budget.conditions
+    corner = models.corners[budget.tracking_corner]
+    levels = [conditions[key] for key in ("input_low_v", "input_middle_v", "input_high_v")]
+
+    def floor(kinds, boost=False):
+        parts = {kind: sizing.Device(f"{kind}fet_01v8", sizing.FINGER_MIN, sizing.SWITCH_LENGTH)
+                 for kind in kinds}
+        return {**parts, "boost": True} if boost else parts
+
+    resistance = {
+        "s1": max(sizing.switch_resistance(models, corner, floor("n", True), level)
+                  for level in levels),
+        "seq": sizing.switch_resistance(models, corner, floor("np"), conditions["reset_level_v"]),
+        "s1_prime": sizing.switch_resistance(models, corner, floor("n"), 0.0),
+    }
+    needed = max(resistance[name] / share for name, share in sizing.TRACK_SHARES.items())
+    enough = _ticks_for(budget, ch, needed + conditions["source_ohm"])
+
+    switches = _switches(models, _window(budget, enough * (1 + 1e-6)), ch)
+    widths = {name: [part.w for kind, part in switches[name].items() if kind in "np"]
+              for name in TRACKING}
+    assert all(width == sizing.FINGER_MIN for name in TRACKING for width in widths[name]), widths
+
+    switches = _switches(models, _window(budget, enough * (1 - 1e-6)), ch)
+    widened = [name for name in TRACKING
+               if any(switches[name][kind].w > sizing.FINGER_MIN for kind in "np"
+                      if kind in switches[name])]
+    assert widened, "no switch was widened for a window just too short for the floor"
+
+
+def test_window_too_short_stops_the_search_at_once(models, budget, monkeypatch):
+    ch = sizing.hold_capacitor(budget)
+    short = _window(budget, _ticks_for(budget, ch, budget.conditions["source_ohm"]) / 2)
+    sized = []
+    monkeypatch.setattr(sizing, "size_ota",
+                        lambda *arguments: sized.append(arguments) or pytest.fail("OTA sized"))
+    with pytest.raises(sizing.BudgetError, match="budget tracking_ticks is not met"):
+        sizing.size(models, short)
+    assert not sized
+
+
+# ----------------------------------------------------------------------------
+# Screening corners
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screening_takes_the_corners_of_the_lowest_supply(order):
+    supplies = [("typical", 1.8), ("low_a", 1.71), ("high", 1.89), ("low_b", 1.71),
+                ("middle", 1.75)][::order]
+    corners = {name: sizing.Corner(name, "tt", vdd, 27.0) for name, vdd in supplies}
+    assert sizing.screening_corners(corners) == ["low_a", "low_b"][::order]
+
+
+def test_sizer_screens_at_slow_hot_and_slow_cold(models, budget, monkeypatch):
+    # Two points of least current keep the run short, and the report line
+    # names the corners the points were screened at.
+    points = sizing.candidates()[:2]
+    monkeypatch.setattr(sizing, "candidates", lambda: points)
+    screened = []
+    figures = sizing.corner_figures
+
+    def recorded(models, corner, design, budget):
+        screened.append(corner.name)
+        return figures(models, corner, design, budget)
+
+    monkeypatch.setattr(sizing, "corner_figures", recorded)
+    lines = []
+    sizing.size(models, budget, report=lines.append, finalists=1)
+    assert screened[:4] == ["slow_hot", "slow_cold"] * 2
+    assert lines == [lines[0]] and lines[0].startswith("size: 2 of 2 candidates sized")
+    assert lines[0].endswith(" at slow_hot and slow_cold")
 
 
 # ----------------------------------------------------------------------------
