@@ -5,6 +5,7 @@
 import itertools
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -110,14 +111,43 @@ class Corner:
     cap: str = "typical"
 
 
+# Keys of the limits file. The sizer reads the corners and the bounds of the
+# locked rows, and it passes over the keys after them, which only signoff reads.
+LEVEL_KEYS = ("res", "cap")
+CORNER_KEYS = ("name", "process", "temp", "vdd", *LEVEL_KEYS)
+SPEC_KEYS = ("kit", "corner", "spec") + ("kind",)
+ROW_KEYS = ("name", "min", "max") + ("figure", "unit", "cell", "about", "samples", "statistic",
+                                     "stretch")
+
+
 def _read_toml(path, what):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no {what} {path}")
     try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        text = path.read_text()
+        return tomllib.loads(text)
+    except UnicodeDecodeError as error:
         raise SizingError(f"{what} {path} is not TOML ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{what} {path} is not TOML{_toml_place(text, error)}") from None
+
+
+# tomllib gives the line of a fault but not its key, so the line is quoted
+def _toml_place(text, error):
+    found = re.fullmatch(r"(.*) \(at line (\d+), column \d+\)", str(error))
+    if not found:
+        return f" ({error})"
+    number = int(found[2])
+    lines = text.splitlines()
+    line = lines[number - 1].strip() if number <= len(lines) else ""
+    return f" at line {number} ({line}): {found[1][:1].lower()}{found[1][1:]}"
+
+
+def _known(table, keys, where):
+    for key in table:
+        if key not in keys:
+            raise SizingError(f"{where}: unknown key {key!r}")
 
 
 def _number(table, key, where, positive=True, allow_zero=False):
@@ -138,16 +168,32 @@ def _entries(data, key, path):
     return entries
 
 
+def _named(data, key, what, keys, path):
+    """Tables of an array by their names, as (where, table), each name once."""
+    named = {}
+    for number, entry in enumerate(_entries(data, key, path), 1):
+        name = entry.get("name")
+        where = f"{path}: {what} " + (repr(name) if isinstance(name, str) else f"number {number}")
+        _known(entry, keys, where)
+        if "name" not in entry:
+            raise SizingError(f"{where}: name is missing")
+        if not isinstance(name, str):
+            raise SizingError(f"{where}: name = {name!r} is not a string")
+        if name in named:
+            raise SizingError(f"{path}: {what} name {name!r} is given twice")
+        named[name] = (where, entry)
+    return named
+
+
 def read_spec(path=SPEC):
     data = _read_toml(path, "specification")
+    _known(data, SPEC_KEYS, path)
     kit = data.get("kit")
     if kit != SPEC_KIT:
         raise SizingError(f"{path}: unknown kit {kit!r}, the sizer knows {SPEC_KIT}")
 
     corners = {}
-    for entry in _entries(data, "corner", path):
-        name = entry.get("name")
-        where = f"{path}: corner {name!r}"
+    for name, (where, entry) in _named(data, "corner", "corner", CORNER_KEYS, path).items():
         process = entry.get("process")
         if process not in tables.TEMPERATURES:
             raise SizingError(f"{where}: unknown corner, process {process!r} has no tables")
@@ -155,7 +201,7 @@ def read_spec(path=SPEC):
         if temperature not in tables.TEMPERATURES[process]:
             raise SizingError(f"{where}: unknown corner, no {process} tables at {temperature:g} C")
         vdd = _number(entry, "vdd", where)
-        levels = [entry.get(key, "typical") for key in ("res", "cap")]
+        levels = [entry.get(key, "typical") for key in LEVEL_KEYS]
         for level in levels:
             if level not in LEVELS:
                 raise SizingError(f"{where}: unknown corner, res or cap {level!r}")
@@ -163,11 +209,13 @@ def read_spec(path=SPEC):
     if "tt" not in corners:
         raise SizingError(f"{path}: no corner tt")
 
-    rows = {entry.get("name"): entry for entry in _entries(data, "spec", path)}
+    named = _named(data, "spec", "row", ROW_KEYS, path)
     for name, bound in LOCKED.values():
-        if name not in rows:
-            raise SizingError(f"{path}: row {name} is missing")
-        _number(rows[name], bound, f"{path}: row {name}")
+        if name not in named:
+            raise SizingError(f"{path}: row {name!r} is missing")
+        where, entry = named[name]
+        _number(entry, bound, where)
+    rows = {name: entry for name, (_, entry) in named.items()}
     return corners, rows
 
 
@@ -190,6 +238,7 @@ CONDITION_KEYS = ("reset_level_v", "input_low_v", "input_high_v", "input_middle_
                   "track_accuracy_mv", "follower_ua", "digital_ua", "startup_ua",
                   "capacitor_array")
 ZERO_ALLOWED = ("a_parasitic_pf", "x_parasitic_pf", "follower_ua", "digital_ua", "startup_ua")
+CHOSEN_CORNERS = ("slewing_corner", "tracking_corner")
 
 
 @dataclass
@@ -203,13 +252,16 @@ class Budget:
 
 def read_budget(path, corners, rows):
     data = _read_toml(path, "budget")
+    _known(data, ("conditions", "budget"), path)
     conditions = data.get("conditions", {})
     budget = data.get("budget", {})
     hold = budget.get("hold_error", {}) if isinstance(budget, dict) else {}
-    for name, table in (("conditions", conditions), ("budget", budget),
-                        ("budget.hold_error", hold)):
+    for name, table, keys in (("conditions", conditions, CONDITION_KEYS + CHOSEN_CORNERS),
+                              ("budget", budget, BUDGET_KEYS + ("hold_error",)),
+                              ("budget.hold_error", hold, HOLD_KEYS)):
         if not isinstance(table, dict):
             raise SizingError(f"{path}: {name} must be a table")
+        _known(table, keys, f"{path}: {name}")
 
     values = {}
     for key in CONDITION_KEYS:
@@ -236,7 +288,7 @@ def read_budget(path, corners, rows):
                           f"total_mv = {parts['total_mv']:g}")
 
     chosen = []
-    for key in ("slewing_corner", "tracking_corner"):
+    for key in CHOSEN_CORNERS:
         name = conditions.get(key)
         if name not in corners:
             raise SizingError(f"{path}: conditions: {key} = {name!r} is an unknown corner")

@@ -5,6 +5,8 @@
 import copy
 import math
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -64,6 +66,19 @@ SPEC_CASES = {
     "missing limit":    ("max    = 2000\n", "\n", "max is missing"),
     "garbled":          ("[[corner]]", "[[corner]", "is not TOML"),
     "no corner tt":     ('name    = "tt"', 'name    = "typical"', "no corner tt"),
+    "unknown top key":  ('kind = "analog"', 'knid = "analog"', "unknown key 'knid'"),
+    "unknown corner key": ('res     = "high"', 'rse     = "high"',
+                           "corner 'slow_hot': unknown key 'rse'"),
+    "misspelt name":    ('name    = "slow_hot"', 'nmae    = "slow_hot"',
+                         "corner number 2: unknown key 'nmae'"),
+    "unnamed corner":   ('name    = "tt"\n', "", "corner number 1: name is missing"),
+    "repeated corner":  ('name    = "slow_cold"', 'name    = "slow_hot"',
+                         "corner name 'slow_hot' is given twice"),
+    "unknown row key":  ("max    = 2000\n", "mxa    = 2000\n", "row 'settling': unknown key 'mxa'"),
+    "repeated row":     ('name   = "noise"', 'name   = "settling"',
+                         "row name 'settling' is given twice"),
+    "repeated key":     ("vdd     = 1.80", "vdd     = 1.80\nvdd     = 1.90",
+                         "is not TOML at line 16 (vdd     = 1.90)"),
 }
 
 BUDGET_CASES = {
@@ -88,6 +103,15 @@ BUDGET_CASES = {
                          "tracking_corner = 'slow_warm' is an unknown corner"),
     "offset factor":    ("offset_factor        = 1.1", "offset_factor        = 0.999",
                          "offset_factor = 0.999 must be at least 1"),
+    "unknown table":    ("[conditions]", "[condition]", "unknown key 'condition'"),
+    "unknown condition": ("load_pf              = 1.2", "laod_pf              = 1.2",
+                          "conditions: unknown key 'laod_pf'"),
+    "unknown budget":   ("noise_uv             = 150", "noise_vu             = 150",
+                         "budget: unknown key 'noise_vu'"),
+    "unknown hold part": ("pedestal_mv          = 0.25", "pedestl_mv           = 0.25",
+                          "budget.hold_error: unknown key 'pedestl_mv'"),
+    "repeated key":     ("clock_mhz            = 6.4", "clock_mhz            = 6.4\nclock_mhz = 3.2",
+                         "is not TOML at line 23 (clock_mhz = 3.2)"),
 }
 
 
@@ -140,6 +164,36 @@ def test_offset_factor_of_exactly_one_is_read_and_leaves_no_room_for_cx(tmp_path
         sizing.hold_capacitor(budget)
     with pytest.raises(sizing.SizingError, match="offset_factor = 0.999 must be at least 1"):
         sizing.read_budget(below, corners, rows)
+
+
+# The search takes minutes, so a run that gets past the readers is stopped
+# by the guard and fails.
+GUARD = 60
+
+
+@pytest.mark.parametrize("option, source, old, new, message", [
+    ("--spec", SPEC, 'res     = "high"', 'rse     = "high"', "corner 'slow_hot': unknown key 'rse'"),
+    ("--spec", SPEC, 'name    = "fast_hot"', 'nmae    = "fast_hot"',
+     "corner number 4: unknown key 'nmae'"),
+    ("--spec", SPEC, 'name    = "slow_cold"', 'name    = "slow_hot"',
+     "corner name 'slow_hot' is given twice"),
+    ("--budget", BUDGET, "follower_ua          = 0.5", "folower_ua           = 0.5",
+     "conditions: unknown key 'folower_ua'"),
+], ids=["rse", "nmae", "repeated corner", "budget key"])
+def test_command_stops_on_bad_keys_before_sizing(option, source, old, new, message, tmp_path):
+    bad = _edit(source, old, new, tmp_path / source.name)
+    output = tmp_path / "sizes.toml"
+    output.write_bytes(SIZES.read_bytes())
+    done = subprocess.run([sys.executable, "-m", "swegm", "size", option, str(bad),
+                           "--output", str(output)],
+                          capture_output=True, text=True, timeout=GUARD)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"swegm size: {bad}: ")
+    assert message in lines[0]
+    assert output.read_bytes() == SIZES.read_bytes()
+    assert sorted(tmp_path.iterdir()) == sorted([bad, output])
 
 
 def test_missing_spec_and_budget_fail(tmp_path, capsys):
