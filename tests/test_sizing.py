@@ -330,12 +330,13 @@ def test_window_just_long_enough_keeps_the_switches_at_the_floor(models, budget)
 def test_window_too_short_stops_the_search_at_once(models, budget, monkeypatch):
     ch = sizing.hold_capacitor(budget)
     short = _window(budget, _ticks_for(budget, ch, budget.conditions["source_ohm"]) / 2)
-    sized = []
-    monkeypatch.setattr(sizing, "size_ota",
-                        lambda *arguments: sized.append(arguments) or pytest.fail("OTA sized"))
+
+    def sized(*arguments):
+        pytest.fail("an OTA was sized before the tracking window was checked")
+
+    monkeypatch.setattr(sizing, "size_ota", sized)
     with pytest.raises(sizing.BudgetError, match="budget tracking_ticks is not met"):
         sizing.size(models, short)
-    assert not sized
 
 
 # ----------------------------------------------------------------------------
@@ -366,7 +367,7 @@ def test_sizer_screens_at_slow_hot_and_slow_cold(models, budget, monkeypatch):
     lines = []
     sizing.size(models, budget, report=lines.append, finalists=1)
     assert screened[:4] == ["slow_hot", "slow_cold"] * 2
-    assert lines == [lines[0]] and lines[0].startswith("size: 2 of 2 candidates sized")
+    assert len(lines) == 1 and lines[0].startswith("size: 2 of 2 candidates sized")
     assert lines[0].endswith(" at slow_hot and slow_cold")
 
 
