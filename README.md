@@ -95,7 +95,7 @@ After the tables, `make tables` writes `build/tables/mismatch.json`, the Pelgrom
 
 ## 7 Sizer
 
-`python -m swegm size` sizes sh_ota and the switches and capacitors of one bank, and `--ota FILE` takes the OTA's sizes from FILE and sizes only the bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written.
+`python -m swegm size` sizes sh_ota and the switches and capacitors of one bank, and `--ota FILE` takes the OTA's sizes from FILE and sizes only the bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written. The same holds for an unknown key at any depth of either file, two corners or rows of one name, and a tracking window that the source resistance alone cannot meet. The line names the file, the key and the corner or row that holds it, before any point is sized.
 
 The equations are in `swegm.equations`. They are the gain error, feedback factor, tau_sample, tau_amp, slew rate, the 25% slewing rule and Ts at most Tclk/2.5 of ECE 517, Lecture 16 (sample-and-hold), sections Finite gain, Speed Consideration and Slewing in opamp, and the smallest capacitor whose kT/C noise stays below a given figure. Beside them are the terms of the design review: the output-referred offset, the slew current min(I_tail, 2 I_fold - I_tail), the hold-phase noise of every OTA device, the noise of the charge that Seq traps, the tracking time constant of a bank, the settling time of a step from slewing, linear settling, ringing at a given phase margin and the slow part of the mirror's pole-zero doublet, and the phase margin of the hold loop from its folding-node, mirror and switch poles. The worked case of the lecture (Av = 1250 for Cin = 0.5 pF, CH = 2 pF and 0.1%, 1000 with Cin = 0) is a test, and a planted patch that drops the (Cin/CH + 1) term must make that test fail (`[[fault]]` dropped_gain_term).
 
