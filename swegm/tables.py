@@ -2,6 +2,7 @@
 # tables.py: gm/ID tables of the kit's core transistors
 # ----------------------------------------------------------------------------
 
+import bisect
 import json
 import math
 import os
@@ -49,11 +50,23 @@ FINGER_WIDTH = 10.0
 # One contacted diffusion on each side of the finger
 CONTACTED_DIFFUSION = 0.29
 
-# The kit's length bins change slope at 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, so
-# the grid is densest below 1 um, where threshold and DIBL move fastest.
-LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.22, 0.23, 0.25, 0.28, 0.3, 0.35, 0.4, 0.45,
-           0.5, 0.55, 0.6, 0.65, 0.75, 0.85, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 3.5, 4, 4.25,
-           4.5, 5, 6, 7, 8, 10, 12, 15, 20)
+# Length bins of the kit's widest width bin start at these lengths, and
+# ngspice takes a bin for lmin <= L < lmax. At ss and ff the curves jump at the
+# edges, ID by up to 48% at 0.18 um and 25% at 0.25 um, and at every corner
+# they change slope there. So each edge and a length BELOW_EDGE under it are
+# on the grid, and lookups interpolate within one bin.
+BIN_EDGES = (0.18, 0.25, 0.5, 1, 2, 4, 8)
+BELOW_EDGE = 1e-5
+
+# Densest below 1 um, where threshold and DIBL move fastest
+LENGTHS = (0.15, 0.16, 0.17, 0.17999,
+           0.18, 0.19, 0.2, 0.22, 0.23, 0.24999,
+           0.25, 0.28, 0.3, 0.35, 0.4, 0.45, 0.49999,
+           0.5, 0.55, 0.6, 0.65, 0.75, 0.85, 0.99999,
+           1, 1.25, 1.5, 1.75, 1.99999,
+           2, 2.5, 3, 3.5, 3.99999,
+           4, 4.25, 4.5, 5, 6, 7, 7.99999,
+           8, 10, 12, 15, 20)
 BODY = (0.0, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5)
 VGS_STEP = 0.025
 VDS_STEP = 0.05
@@ -209,6 +222,7 @@ def expected_record(device, corner, temperature, width=FINGER_WIDTH, kit=KIT):
         "finger_width": width,
         "diffusion": diffusion(width),
         "grid": {"l": list(LENGTHS), "vsb": list(BODY), "vds": list(DRAIN), "vgs": list(GATE)},
+        "bin_edges": list(BIN_EDGES),
         "quantities": list(QUANTITIES),
         "models": model_stamps(corner, kit=kit),
     }
@@ -449,9 +463,30 @@ class Table:
         self.bodies = np.array(grid["vsb"], dtype=float)
         self.drains = np.array(grid["vds"], dtype=float)
         self.gates = np.array(grid["vgs"], dtype=float)
+        self.edges = [float(edge) for edge in record["bin_edges"]]
+        self._bins = self._bin_ranges()
         self._stacked = _forward(arrays).astype(np.float32)
         self._axes = (np.log(self.lengths), self.bodies, self.drains)
         self._curves = OrderedDict()
+
+    # index ranges of the grid lengths in each bin
+    def _bin_ranges(self):
+        source = self.path or "the table"
+        bounds = [-math.inf] + self.edges + [math.inf]
+        ranges = []
+        for low, high in zip(bounds[:-1], bounds[1:]):
+            inside = np.nonzero((self.lengths >= low) & (self.lengths < high))[0]
+            if inside.size < 4:
+                span = (f" in the bin from {low:g} um" if low > 0 else
+                        f" in the bin below {high:g} um" if high < math.inf else "")
+                raise TableError(f"{source} holds {inside.size} lengths{span}, a lookup needs 4")
+            if low > 0 and self.lengths[inside[0]] != low:
+                raise TableError(f"{source} holds no length at the bin edge {low:g} um")
+            if high < math.inf and self.lengths[inside[-1]] < high - BELOW_EDGE - 1e-9:
+                raise TableError(f"{source} holds no length within {BELOW_EDGE:g} um below "
+                                 f"the bin edge {high:g} um")
+            ranges.append((int(inside[0]), int(inside[-1]) + 1))
+        return ranges
 
     # grid checks
     def _check(self, l, vds, vsb, vgs=None):
@@ -470,22 +505,25 @@ class Table:
     def _curve(self, l, vds, vsb):
         key = (float(l), float(vds), float(vsb))
         if key not in self._curves:
-            point = (math.log(l), vsb, vds)
-            values = self._across(point)
+            values = self._across(l, vsb, vds)
             self._curves[key] = PchipInterpolator(self.gates, values, axis=0)
             if len(self._curves) > 256:
                 self._curves.popitem(last=False)
         return self._curves[key]
 
-    # pchip is local, so four grid points a side give the values of the whole axis
-    def _across(self, point):
+    # pchip is local, so four grid points a side give the values of the whole
+    # axis. Along L the axis is the bin of the length, and a length less than
+    # BELOW_EDGE under an edge takes the value of the last length of its bin.
+    def _across(self, l, vsb, vds):
+        start, stop = self._bins[bisect.bisect_right(self.edges, l)]
+        spans = ((start, stop), (0, len(self.bodies)), (0, len(self.drains)))
         axes, box, inside = [], [], []
-        for axis, value in zip(self._axes, point):
-            value = min(max(value, axis[0]), axis[-1])
-            index = int(np.searchsorted(axis, value, side="right")) - 1
-            start = min(max(index - 1, 0), len(axis) - 4)
-            axes.append(axis[start:start + 4])
-            box.append(slice(start, start + 4))
+        for axis, (low, high), value in zip(self._axes, spans, (math.log(l), vsb, vds)):
+            value = min(max(value, axis[low]), axis[high - 1])
+            index = low + int(np.searchsorted(axis[low:high], value, side="right")) - 1
+            first = min(max(index - 1, low), high - 4)
+            axes.append(axis[first:first + 4])
+            box.append(slice(first, first + 4))
             inside.append(value)
         local = RegularGridInterpolator(axes, self._stacked[tuple(box)].astype(float),
                                         method="pchip")

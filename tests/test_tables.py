@@ -5,13 +5,14 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from swegm import operating, tables
+from swegm import operating, spice, tables
 
 # ----------------------------------------------------------------------------
 # Points off every grid line, weak, moderate and strong inversion
@@ -63,6 +64,35 @@ def test_lookup_agrees_with_ngspice(request_, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Bin edges of the kit
+# ----------------------------------------------------------------------------
+
+# ngspice takes the lower bin below an edge and the upper one from it on. The
+# corners are those where the curves jump most at 0.18 and 0.25 um.
+EDGE_POINTS = {
+    "nfet_01v8_ss_m40_below_0u18": ("nfet_01v8", "ss", -40, 0.17998, 0.8625),
+    "nfet_01v8_ss_m40_above_0u18": ("nfet_01v8", "ss", -40, 0.18002, 0.8625),
+    "pfet_01v8_ff_85_below_0u25": ("pfet_01v8", "ff", 85, 0.249975, 0.5875),
+    "pfet_01v8_ff_85_above_0u25": ("pfet_01v8", "ff", 85, 0.250025, 0.5875),
+}
+
+
+@pytest.mark.parametrize("name", list(EDGE_POINTS))
+def test_lookup_beside_a_bin_edge_agrees_with_ngspice(name, tmp_path):
+    device, corner, temperature, l, vgs = EDGE_POINTS[name]
+    point = {"l": l, "vgs": vgs, "vds": 0.9, "vsb": 0.0}
+    assert off_grid(point["l"], tables.LENGTHS) and off_grid(point["vgs"], tables.GATE)
+
+    table = tables.load(device, corner, temperature)
+    found, = operating.operating_points(device, corner, temperature, [point], tmp_path)
+    least, most = INVERSION[1]
+    assert least < found["gm"] / found["id"] < most, found
+    for quantity, tolerance in TOLERANCE.items():
+        looked = table.look(quantity, l, 0.9, 0.0, vgs=vgs)
+        assert looked == pytest.approx(found[quantity], rel=tolerance, abs=0), (quantity, point)
+
+
+# ----------------------------------------------------------------------------
 # Ratio lookups
 # ----------------------------------------------------------------------------
 
@@ -92,17 +122,22 @@ def test_density_rises_with_vgs(typical):
     assert np.all(np.diff(density) > 0)
 
 
-def test_local_pchip_matches_the_whole_grid(typical):
+def test_local_pchip_matches_the_whole_bin(typical):
     from scipy.interpolate import RegularGridInterpolator
 
     table = typical["nfet_01v8"]
-    whole = RegularGridInterpolator(table._axes, table._stacked.astype(float), method="pchip")
     generator = np.random.default_rng(3)
-    points = [(math.log(0.15), 0.0, 0.05), (math.log(20), 0.9, 1.8), (math.log(4.1), 0.85, 1.77)]
-    points += [(math.log(generator.uniform(0.15, 20)), generator.uniform(0, 0.9),
+    points = [(0.15, 0.0, 0.05), (20, 0.9, 1.8), (4.1, 0.85, 1.77), (0.17999, 0.3, 0.9),
+              (0.18, 0.3, 0.9), (7.99, 1.5, 0.05), (8.0, 1.5, 0.05)]
+    points += [(generator.uniform(0.15, 20), generator.uniform(0, 0.9),
                 generator.uniform(0.05, 1.8)) for _ in range(5)]
-    for point in points:
-        assert np.allclose(table._across(point), whole([point])[0], rtol=0, atol=1e-12)
+    for l, vsb, vds in points:
+        start, stop = table._bins[sum(edge <= l for edge in tables.BIN_EDGES)]
+        axes = (table._axes[0][start:stop],) + table._axes[1:]
+        whole = RegularGridInterpolator(axes, table._stacked[start:stop].astype(float),
+                                        method="pchip")
+        found = table._across(l, vsb, vds)
+        assert np.allclose(found, whole([(math.log(l), vsb, vds)])[0], rtol=0, atol=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -119,7 +154,7 @@ def made_up_table(vth_of_vgs):
     arrays["gm"] = arrays["id"] / 0.1
     arrays["gds"] = arrays["id"] / 10
     arrays["vth"] = vth_of_vgs(gate)
-    record = {"finger_width": 1.0, "grid": grid}
+    record = {"finger_width": 1.0, "grid": grid, "bin_edges": []}
     return tables.Table(record, arrays)
 
 
@@ -137,6 +172,92 @@ def test_vgs_at_takes_the_highest_crossing(shape, low, high):
 def test_vgs_at_finds_an_exact_grid_value():
     table = made_up_table(lambda vgs: vgs)
     assert table.vgs_at("vth", 1.5, 1.0, 0.6, 0.2) == pytest.approx(1.5, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Length bins, on a table made up here and against the kit
+# ----------------------------------------------------------------------------
+
+BELOW = 1 - tables.BELOW_EDGE
+
+
+def binned_table(lengths=(0.5, 0.6, 0.7, BELOW, 1.0, 1.5, 2.0, 3.0), edges=(1.0,)):
+    """ID of 1/L in each bin, twice as large from the edge on."""
+    grid = {"l": list(lengths), "vsb": [0.0, 0.2, 0.4, 0.6], "vds": [0.3, 0.6, 0.9, 1.2],
+            "vgs": [round(0.1 * step, 3) for step in range(19)]}
+    length = np.array(lengths)[:, None, None, None]
+    gate = np.array(grid["vgs"])[None, None, None, :]
+    shape = (len(lengths), 4, 4, 19)
+    arrays = {name: np.full(shape, 1e-15) for name in tables.QUANTITIES}
+    arrays["id"] = np.broadcast_to(binned_current(length, gate, edges), shape).copy()
+    arrays["gm"] = arrays["id"] / 0.1
+    arrays["gds"] = arrays["id"] / 10
+    record = {"finger_width": 1.0, "grid": grid, "bin_edges": list(edges)}
+    return tables.Table(record, arrays)
+
+
+def binned_current(length, vgs, edges=(1.0,)):
+    step = 2.0 ** sum(np.asarray(length) >= edge for edge in edges)
+    return step * 1e-9 * np.exp(vgs / 0.1) / length
+
+
+@pytest.mark.parametrize("l", [0.55, 0.8, BELOW, 1.0, 1.2, 2.5])
+def test_lookup_takes_the_bin_of_its_length(l):
+    table = binned_table()
+    expected = binned_current(l, 0.65)
+    assert table.look("id", l, 0.6, 0.2, vgs=0.65) == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+# Between the last length of a bin and the edge, the last length holds
+def test_lookup_just_under_an_edge_takes_the_lower_bin():
+    table = binned_table()
+    found = table.look("id", 1 - tables.BELOW_EDGE / 2, 0.6, 0.2, vgs=0.65)
+    assert found == pytest.approx(binned_current(BELOW, 0.65), rel=1e-5, abs=0)
+    assert table.look("id", 1.0, 0.6, 0.2, vgs=0.65) / found == pytest.approx(2, rel=1e-4)
+
+
+@pytest.mark.parametrize("lengths, edges, message", [
+    ((0.5, 0.6, 0.7, BELOW, 1.0, 1.5, 2.0), (1.0,), "3 lengths in the bin from 1 um"),
+    ((0.5, 0.6, BELOW, 1.0, 1.5, 2.0, 3.0), (1.0,), "3 lengths in the bin below 1 um"),
+    ((0.5, 0.6, 0.7, BELOW, 1.01, 1.5, 2.0, 3.0), (1.0,), "no length at the bin edge 1 um"),
+    ((0.5, 0.6, 0.7, 1 - 1.1 * tables.BELOW_EDGE, 1.0, 1.5, 2.0, 3.0), (1.0,),
+     "no length within 1e-05 um below the bin edge 1 um"),
+], ids=["upper_bin_short", "lower_bin_short", "edge_off_grid", "gap_under_edge"])
+def test_table_without_both_sides_of_an_edge_is_refused(lengths, edges, message):
+    with pytest.raises(tables.TableError, match=message):
+        binned_table(lengths, edges)
+
+
+def kit_bins(device):
+    """lmin and lmax in um of each bin of a device that holds the tables' finger."""
+    model = tables.DEVICES[device][0]
+    text = (spice.combined_models() / "continuous" / "models_fet.spice").read_text()
+    start = re.search(rf"^\.subckt\s+{model}\s", text, re.MULTILINE | re.IGNORECASE)
+    assert start, f"no subcircuit {model} in the kit"
+    body = text[start.end():text.index(".ends", start.end())]
+    bins = []
+    for model_text in re.split(r"^\.model\s", body, flags=re.MULTILINE)[1:]:
+        limits = {key: float(value) for key, value in re.findall(
+            r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+\d.eE]+)", model_text)}
+        assert set(limits) == {"lmin", "lmax", "wmin", "wmax"}, model_text[:200]
+        if limits["wmin"] <= tables.FINGER_WIDTH * 1e-6 < limits["wmax"]:
+            bins.append((limits["lmin"] * 1e6, limits["lmax"] * 1e6))
+    return sorted(bins)
+
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_grid_holds_both_sides_of_every_bin_edge_of_the_kit(device):
+    bins = kit_bins(device)
+    assert len(bins) == len(tables.BIN_EDGES) + 1
+    for (_, upper), (lower, _) in zip(bins[:-1], bins[1:]):
+        assert upper == pytest.approx(lower, rel=1e-9, abs=0)
+    assert bins[0][0] == pytest.approx(tables.LENGTHS[0], rel=1e-9, abs=0)
+    assert bins[-1][1] >= tables.LENGTHS[-1]
+    edges = [lower for lower, _ in bins[1:]]
+    assert edges == pytest.approx(list(tables.BIN_EDGES), rel=1e-9, abs=0)
+    for edge in tables.BIN_EDGES:
+        assert edge in tables.LENGTHS
+        assert round(edge - tables.BELOW_EDGE, 9) in tables.LENGTHS
 
 
 # ----------------------------------------------------------------------------
@@ -267,7 +388,9 @@ def test_garbled_arrays_fail(tmp_path, change, message):
     lambda record: record["models"][4].__setitem__(1, record["models"][4][1] + 1),
     lambda record: record["models"][0].__setitem__(0, "/elsewhere/parameters_fet_tt.spice"),
     lambda record: record.update(format=tables.FORMAT + 1),
-], ids=["width", "temperature", "corner", "device", "grid", "model_time", "model_path", "format"])
+    lambda record: record.update(bin_edges=record["bin_edges"][1:]),
+], ids=["width", "temperature", "corner", "device", "grid", "model_time", "model_path", "format",
+        "bin_edges"])
 def test_record_that_does_not_match_is_refused(tmp_path, change):
     copy_table(tmp_path, change=change)
     with pytest.raises(tables.TableError, match="was built for"):
