@@ -20,6 +20,9 @@ NAME = "mismatch.json"
 PROCESS = "tt"
 TEMPERATURE = 27
 
+# Sources and templates that build the record, relative to the package
+BUILDERS = ("mismatch.py", "tables.py", "spice.py", "templates/mismatch.spice.j2")
+
 # W, L and fingers in um, every finger 10 um wide as in the tables
 SIZES = ((10.0, 1.0, 1), (20.0, 5.0, 2), (40.0, 20.0, 4))
 
@@ -81,6 +84,7 @@ def expected_record(kit=tables.KIT):
         "seed": SEED,
         "reference_mult": REFERENCE,
         "models": models,
+        "builder": tables.builder_digest(BUILDERS, error=MismatchError),
     }
 
 

@@ -18,6 +18,9 @@ FORMAT = 1
 NAME = "passives.json"
 PROCESS = "tt"
 
+# Sources and templates that build the record, relative to the package
+BUILDERS = ("passives.py", "tables.py", "spice.py", "templates/passives.spice.j2")
+
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -65,6 +68,7 @@ def expected_record(kit=tables.KIT):
         "sides": list(SIDES),
         "frequency": FREQUENCY,
         "models": models,
+        "builder": tables.builder_digest(BUILDERS, error=PassivesError),
     }
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import bisect
+import hashlib
 import json
 import math
 import os
@@ -29,6 +30,10 @@ from swegm import spice
 FORMAT = 1
 FOLDER = Path("build/tables")
 KIT = "sky130A"
+PACKAGE = Path(__file__).parent
+
+# Sources and templates that build the tables, relative to the package
+BUILDERS = ("tables.py", "spice.py", "templates/sweep.spice.j2")
 
 DEVICES = {
     "nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1),
@@ -86,7 +91,7 @@ SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "vth",
          "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
 TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    loader=jinja2.FileSystemLoader(PACKAGE / "templates"),
     trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
 
 
@@ -159,15 +164,37 @@ def model_stamps(process, res="typical", cap="typical", kit=KIT, error=None):
     return [[str(path), path.stat().st_mtime_ns] for path in files]
 
 
+def builder_digest(names, root=None, error=None):
+    """sha256 of the package files that build a record, names relative to root."""
+    root = Path(root) if root is not None else PACKAGE
+    digest = hashlib.sha256()
+    for name in names:
+        path = root / name
+        try:
+            content = path.read_bytes()
+        except OSError as failure:
+            raise (error or TableError)(f"cannot read {path}, which builds a record "
+                                        f"({failure.strerror})") from None
+        digest.update(f"{name}\0{len(content)}\0".encode())
+        digest.update(content)
+    return digest.hexdigest()
+
+
 def check_record(record, expected, path, what, error=None):
-    """Refuses a record that was built for another request or other models."""
+    """Refuses a record built for another request, other models or other code."""
     for key, value in expected.items():
-        if record.get(key) != value:
-            shown = "model files or their times" if key == "models" else f"{key} {record.get(key)!r}"
-            raise (error or TableError)(
-                f"{what} {path} was built for {shown}, asked for "
-                f"{'the present ones' if key == 'models' else repr(value)}; "
-                f"rebuild it with make tables")
+        found = record.get(key)
+        if found == value:
+            continue
+        if key == "models":
+            built, asked = "model files or their times", "the present ones"
+        elif key == "builder":
+            built = f"builder code {found[:12]}" if isinstance(found, str) else "no builder code"
+            asked = f"the present code {value[:12]}"
+        else:
+            built, asked = f"{key} {found!r}", repr(value)
+        raise (error or TableError)(f"{what} {path} was built for {built}, asked for {asked}; "
+                                    f"rebuild it with make tables")
 
 
 def write_json(path, record):
@@ -225,6 +252,7 @@ def expected_record(device, corner, temperature, width=FINGER_WIDTH, kit=KIT):
         "bin_edges": list(BIN_EDGES),
         "quantities": list(QUANTITIES),
         "models": model_stamps(corner, kit=kit),
+        "builder": builder_digest(BUILDERS),
     }
 
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from swegm import mismatch, tables
+from tests import sources
 
 # Coefficient bounds in mV um
 BOUNDS = {"nfet_01v8": (2, 10), "pfet_01v8": (3, 20)}
@@ -132,11 +133,30 @@ def test_copied_record_loads(tmp_path):
     lambda record: record.update(seed=mismatch.SEED + 1),
     lambda record: record.update(pairs=mismatch.PAIRS - 1),
     lambda record: record.update(format=mismatch.FORMAT + 1),
-], ids=["kit", "model_time", "seed", "pairs", "format"])
+    lambda record: record.update(builder="0" * 64),
+    lambda record: record.pop("builder"),
+], ids=["kit", "model_time", "seed", "pairs", "format", "builder", "no_builder"])
 def test_stale_record_fails(tmp_path, change):
     copy_record(tmp_path, change)
     with pytest.raises(mismatch.MismatchError, match="was built for.*rebuild it with make tables"):
         mismatch.load(tmp_path)
+    assert not mismatch.current(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["mismatch.py", "tables.py", "spice.py",
+                                  "templates/mismatch.spice.j2"])
+def test_change_in_a_builder_file_makes_the_record_stale(tmp_path, monkeypatch, name):
+    copy_record(tmp_path)
+    root = sources.copy_package(tmp_path / "package", monkeypatch)
+    assert mismatch.current(tmp_path)
+
+    sources.change(root / name)
+    with pytest.raises(mismatch.MismatchError, match="was built for builder code"):
+        mismatch.load(tmp_path)
+    built, lines = [], []
+    monkeypatch.setattr(mismatch, "build", lambda folder, kit: built.append(folder))
+    mismatch.build_if_stale(tmp_path, report=lines.append)
+    assert built == [tmp_path] and lines[0].startswith("mismatch: building")
 
 
 def test_record_without_a_fit_fails(tmp_path):

@@ -7,6 +7,7 @@ import json
 import pytest
 
 from swegm import passives, tables
+from tests import sources
 
 
 @pytest.fixture(scope="module")
@@ -122,11 +123,30 @@ def test_copied_record_loads(tmp_path):
     lambda record: record["models"]["high"][1].__setitem__(1, record["models"]["high"][1][1] + 1),
     lambda record: record.update(lengths=[10.0, 50.0]),
     lambda record: record.update(format=passives.FORMAT + 1),
-], ids=["kit", "model_time", "lengths", "format"])
+    lambda record: record.update(builder="0" * 64),
+    lambda record: record.pop("builder"),
+], ids=["kit", "model_time", "lengths", "format", "builder", "no_builder"])
 def test_stale_record_fails(tmp_path, change):
     copy_record(tmp_path, change)
     with pytest.raises(passives.PassivesError, match="was built for.*rebuild it with make tables"):
         passives.load(tmp_path)
+    assert not passives.current(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["passives.py", "tables.py", "spice.py",
+                                  "templates/passives.spice.j2"])
+def test_change_in_a_builder_file_makes_the_record_stale(tmp_path, monkeypatch, name):
+    copy_record(tmp_path)
+    root = sources.copy_package(tmp_path / "package", monkeypatch)
+    assert passives.current(tmp_path)
+
+    sources.change(root / name)
+    with pytest.raises(passives.PassivesError, match="was built for builder code"):
+        passives.load(tmp_path)
+    built, lines = [], []
+    monkeypatch.setattr(passives, "build", lambda folder, kit: built.append(folder))
+    passives.build_if_stale(tmp_path, report=lines.append)
+    assert built == [tmp_path] and lines[0].startswith("passives: building")
 
 
 def test_record_without_a_corner_fails(tmp_path):

@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from swegm import operating, spice, tables
+from tests import sources
 
 # ----------------------------------------------------------------------------
 # Points off every grid line, weak, moderate and strong inversion
@@ -389,17 +390,57 @@ def test_garbled_arrays_fail(tmp_path, change, message):
     lambda record: record["models"][0].__setitem__(0, "/elsewhere/parameters_fet_tt.spice"),
     lambda record: record.update(format=tables.FORMAT + 1),
     lambda record: record.update(bin_edges=record["bin_edges"][1:]),
+    lambda record: record.update(builder="0" * 64),
+    lambda record: record.pop("builder"),
 ], ids=["width", "temperature", "corner", "device", "grid", "model_time", "model_path", "format",
-        "bin_edges"])
+        "bin_edges", "builder", "no_builder"])
 def test_record_that_does_not_match_is_refused(tmp_path, change):
     copy_table(tmp_path, change=change)
-    with pytest.raises(tables.TableError, match="was built for"):
+    with pytest.raises(tables.TableError, match="was built for.*rebuild it with make tables"):
         tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+    assert not tables.current("nfet_01v8", "tt", 27, folder=tmp_path)
 
 
 def test_other_finger_width_is_refused():
     with pytest.raises(tables.TableError, match="was built for finger_width"):
         tables.load("nfet_01v8", "tt", 27, width=1.0)
+
+
+# ----------------------------------------------------------------------------
+# Builder code
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["tables.py", "spice.py", "templates/sweep.spice.j2"])
+def test_change_in_a_builder_file_makes_the_tables_stale(tmp_path, monkeypatch, name):
+    copy_table(tmp_path)
+    root = sources.copy_package(tmp_path / "package", monkeypatch)
+    assert tables.current("nfet_01v8", "tt", 27, folder=tmp_path)
+
+    sources.change(root / name)
+    assert not tables.current("nfet_01v8", "tt", 27, folder=tmp_path)
+    with pytest.raises(tables.TableError, match="was built for builder code [0-9a-f]{12}, "
+                                                "asked for the present code [0-9a-f]{12}; rebuild"):
+        tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
+
+
+def test_builder_digest_reads_every_byte(tmp_path):
+    names = ("first.py", "templates/second.j2")
+    (tmp_path / "templates").mkdir()
+    (tmp_path / "first.py").write_text("x = 1\n")
+    (tmp_path / "templates" / "second.j2").write_text("{{ x }}\n")
+    digest = tables.builder_digest(names, tmp_path)
+    assert len(digest) == 64 and digest == tables.builder_digest(names, tmp_path)
+
+    (tmp_path / "first.py").write_text("x = 2\n")
+    changed = tables.builder_digest(names, tmp_path)
+    (tmp_path / "first.py").write_text("x = 1\n")
+    assert changed != digest and tables.builder_digest(names, tmp_path) == digest
+    assert tables.builder_digest(names[::-1], tmp_path) != digest
+
+
+def test_missing_builder_file_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="cannot read .*nofile.py, which builds a record"):
+        tables.builder_digest(("nofile.py",), tmp_path)
 
 
 # ----------------------------------------------------------------------------
