@@ -69,12 +69,17 @@ def test_lookup_agrees_with_ngspice(request_, tmp_path):
 # ----------------------------------------------------------------------------
 
 # ngspice takes the lower bin below an edge and the upper one from it on. The
-# corners are those where the curves jump most at 0.18 and 0.25 um.
+# corners are those where the curves jump most at 0.18 and 0.25 um, and the
+# points at 0.175 and 0.26 um lie between grid lengths next to an edge.
 EDGE_POINTS = {
     "nfet_01v8_ss_m40_below_0u18": ("nfet_01v8", "ss", -40, 0.17998, 0.8625),
     "nfet_01v8_ss_m40_above_0u18": ("nfet_01v8", "ss", -40, 0.18002, 0.8625),
-    "pfet_01v8_ff_85_below_0u25": ("pfet_01v8", "ff", 85, 0.249975, 0.5875),
-    "pfet_01v8_ff_85_above_0u25": ("pfet_01v8", "ff", 85, 0.250025, 0.5875),
+    "nfet_01v8_ss_m40_at_0u175":   ("nfet_01v8", "ss", -40, 0.175, 0.8625),
+    "nfet_01v8_ss_m40_at_0u26":    ("nfet_01v8", "ss", -40, 0.26, 0.8625),
+    "pfet_01v8_ff_85_below_0u25":  ("pfet_01v8", "ff", 85, 0.249975, 0.5875),
+    "pfet_01v8_ff_85_above_0u25":  ("pfet_01v8", "ff", 85, 0.250025, 0.5875),
+    "pfet_01v8_ff_85_at_0u175":    ("pfet_01v8", "ff", 85, 0.175, 0.5875),
+    "pfet_01v8_ff_85_at_0u26":     ("pfet_01v8", "ff", 85, 0.26, 0.5875),
 }
 
 
