@@ -61,7 +61,7 @@ def test_lookup_agrees_with_ngspice(request_, tmp_path):
         assert least < found["gm"] / found["id"] < most, (point, found)
         for name, tolerance in TOLERANCE.items():
             looked = table.look(name, point["l"], point["vds"], point["vsb"], vgs=point["vgs"])
-            assert looked == pytest.approx(found[name], rel=tolerance), (name, point)
+            assert looked == pytest.approx(found[name], rel=tolerance, abs=0), (name, point)
 
 
 # ----------------------------------------------------------------------------
