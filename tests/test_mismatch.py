@@ -65,7 +65,7 @@ def test_coefficients_are_physical(built, device):
         assert (point.w, point.l, point.nf) == (w, l, nf)
         assert point.w / point.nf == tables.FINGER_WIDTH
         assert point.samples >= 300
-        assert point.id == pytest.approx(mismatch.CURRENT_PER_SQUARE * w / l, rel=1e-6)
+        assert point.id == pytest.approx(mismatch.CURRENT_PER_SQUARE * w / l, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("device", list(tables.DEVICES))

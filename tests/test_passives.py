@@ -42,7 +42,7 @@ def test_capacitor_split_matches_a_hand_calculation():
     sides = [(10, 10), (20, 20), (30, 30)]
     per_area, per_perimeter = passives.plate(sides, [206e-15, 812e-15, 1818e-15])
     assert per_area == pytest.approx(2e-3, rel=1e-9)
-    assert per_perimeter == pytest.approx(0.15e-15 * 1e6, rel=1e-9)
+    assert per_perimeter == pytest.approx(0.15e-15 * 1e6, rel=1e-9, abs=0)
 
 
 def test_split_of_one_length_fails():
@@ -74,7 +74,7 @@ def test_helpers_return_the_measured_values(built, corner):
     for length, measured in zip(record["lengths"], resistance):
         assert built.resistance(length, corner) == pytest.approx(measured, rel=1e-9)
     for side, measured in zip(record["sides"], record["capacitors"][corner]["capacitance"]):
-        assert built.capacitance(side, side, corner) == pytest.approx(measured, rel=1e-3)
+        assert built.capacitance(side, side, corner) == pytest.approx(measured, rel=1e-3, abs=0)
 
 
 # The kit's res_xhigh_po body holds no temperature coefficient in ngspice.
