@@ -72,24 +72,26 @@ The offset row meets its limit only by the draw of its 40 fixed-seed samples. Th
 
 ## 6 gm/ID tables
 
-The sizer reads gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, which `make tables` builds by ngspice DC sweeps of the kit's combined models. There is one table per device, process corner and temperature (tt at 27 C, and ss, ff, sf and fs at -40, 27 and 85 C), 26 in all, stored in numpy's binary format. Each table records the kit, device, corner, temperature, finger width, grid and the path and modification time of every model file, and a lookup refuses a table whose record differs from the request.
+The sizer reads gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, which `make tables` builds by ngspice DC sweeps of the kit's combined models. There is one table per device, process corner and temperature (tt at 27 C, and ss, ff, sf and fs at -40, 27 and 85 C), 26 in all, stored in numpy's binary format. Each table records the kit, device, corner, temperature, finger width, grid, the path and modification time of every model file and a digest of the code and templates that built it. A lookup refuses a table whose record differs from the request, and `make tables` rebuilds it. The Pelgrom and passives records below carry the same digest of their own builders.
 
 The grid is given in the table below. PMOS values are stored with positive voltages and currents.
 
 | Axis | Values |
 |---|---|
-| L | 39 lengths from 0.15 to 20 um, denser below 1 um and at the kit's bin edges |
+| L | 46 lengths from 0.15 to 20 um, denser below 1 um, with each of the kit's bin edges (0.18, 0.25, 0.5, 1, 2, 4 and 8 um) and a length 10 pm below it |
 | VGS | 0 to 1.8 V in 25 mV steps |
 | VDS | 0.05 to 1.8 V in 50 mV steps |
 | VSB | 0, 0.2, 0.4, 0.6, 0.9, 1.2 and 1.5 V |
 
-Each point holds ID, gm, gds, gmb, VTH and the capacitances Cgg, Cgs, Cgd, Cdd and Css of one 10 um finger (nf = 1), in the kit's widest width bin, with 0.29 um of contacted diffusion on each side. The capacitances include overlap and, for Cdd and Css, the junction, so Cgg equals the gate capacitance of an AC analysis. Lookups interpolate with scipy's pchip, in log L, with ID, gm and gds as logarithms. A point outside the grid, or a ratio that is not reached at that L, VDS and VSB, raises an error.
+Each point holds ID, gm, gds, gmb, VTH and the capacitances Cgg, Cgs, Cgd, Cdd and Css of one 10 um finger (nf = 1), in the kit's widest width bin, with 0.29 um of contacted diffusion on each side. The capacitances include overlap and, for Cdd and Css, the junction, so Cgg equals the gate capacitance of an AC analysis. Lookups interpolate with scipy's pchip, in log L within the kit's length bin of the requested length, with ID, gm and gds as logarithms. A point outside the grid, or a ratio that is not reached at that L, VDS and VSB, raises an error.
 
 The tables hold the model's own gm and capacitances, as ngspice reports them for the device. The kit's source and drain resistance lowers the gm seen at the terminals, which a small-signal AC analysis reads. For one 10 um finger at tt and VDS = 0.9 V, the terminal gm at L = 0.15 um is 0.7% below the model's at gm/ID = 15 and 3 to 4% below at gm/ID from 1 to 3 in nfet_01v8, and up to 7% below at gm/ID = 1.3 in pfet_01v8. At gm/ID of 15 or more, or at L of 0.5 um and more in moderate inversion, the two differ by less than 1% (single-device AC analyses at 1 Hz, 2026-12-25). The operating testbench of sh_ota reads the pair's gm both ways, and at L = 5 um they agree within 0.01% (tests/test_compare_ota.py, 2026-12-25).
 
 The kit bins its models by finger width, so ID/W depends on the finger. At L = 1 um and VDS = 0.9 V at tt, a 1 um finger carries 11 to 18% less current per width than the 10 um finger of the tables in nfet_01v8, and 44 to 310% more in pfet_01v8, from gm/ID of 6 to 20 (`make bench-tables`, 2026-12-25). A device with narrower fingers must be looked up with this in mind.
 
-Between grid lengths, the kit's bins bend the curves, so lookups are less exact there than along the other axes. Against ngspice operating points at 200 random points a device at tt, gm/ID from 3 to 25, the largest error of ID was 2.2% (nfet_01v8 at L = 0.265 um) and of gds 8.4% (pfet_01v8 at L = 0.52 um), with 95% of the points within 0.5% for ID and 2.6% for gds (`make bench-tables`, 2026-12-25, after the VSB axis was extended to 1.5 V). The 26 tables then took 58 s to build on 8 cores. Lengths on the grid avoid this error.
+The kit's models jump at the edges of their length bins, where ngspice changes bin at the edge itself. From 10 pm below an edge to the edge, ID changes by up to 48% at 0.18 um (nfet_01v8, ff, 85 C) and 25% at 0.25 um (pfet_01v8, ss, -40 C), and gds by up to 54%, at the ss and ff corners. At the other edges ID changes by at most 1.3% and gds by at most 5.4%, and at tt, sf and fs every change stays below 0.15% (ngspice operating points at gm/ID of 8, 15 and 22, VDS = 0.9 V, 2026-12-25). A lookup therefore never interpolates across an edge, and a length in the last 10 pm below an edge takes the value of the lower bin's last grid length. Interpolated across the edge, nfet_01v8 at ss and -40 C read 43% too much ID at L = 0.17998 um and pfet_01v8 at ff and 85 C 23% at L = 0.249975 um. Both now agree with ngspice within 0.01% (tests/test_tables.py, 2026-12-25).
+
+Between grid lengths, the kit's bins bend the curves, so lookups are less exact there than along the other axes. Against ngspice operating points at the 200 random points a device of `make bench-tables` at tt, gm/ID from 3 to 25, the largest error of ID was 0.43% in nfet_01v8 and 1.87% in pfet_01v8, and of gds 0.82% and 3.24%. 95% of the points lie within 0.22% for the ID of nfet_01v8 and 1.17% for the gds of pfet_01v8. At ff and 85 C pfet_01v8 reaches 1.87% in ID and 3.64% in gds (the same points, 2026-12-25, after the bin edges joined the grid). The 26 tables took 72 s to build on 8 cores in a CI run on 2026-12-25. Lengths on the grid avoid this error.
 
 After the tables, `make tables` writes `build/tables/mismatch.json`, the Pelgrom coefficients at tt and 27 C from a fixed-seed ngspice Monte Carlo of 500 pairs at each of W/L 10/1, 20/5 and 40/20 um, all at 0.1 uA per square. It gives A_VGS of 4.86 mV um for nfet_01v8 and 8.04 mV um for pfet_01v8, and 11.2 and 14.4 % um for the current ratio, within 7% of gm/ID times A_VGS. In `build/tables/passives.json`, sky130_fd_pr__res_xhigh_po_0p35 at typical is 7.38 kohm per um of length plus -213 ohm of ends and moves by less than 0.03% from -40 to 85 C, because ngspice applies no temperature coefficient to its body, and sky130_fd_pr__cap_mim_m3_1 is 2.00 fF/um2 plus 0.151 fF/um of perimeter (`python -m swegm tables`, 2026-12-25).
 
