@@ -221,7 +221,7 @@ def build(folder=tables.FOLDER, kit=tables.KIT, work=None):
     return tables.write_json(folder / NAME, whole)
 
 
-def current(folder=tables.FOLDER, kit=tables.KIT):
+def up_to_date(folder=tables.FOLDER, kit=tables.KIT):
     try:
         load(folder, kit)
     except tables.TableError:
@@ -232,7 +232,7 @@ def current(folder=tables.FOLDER, kit=tables.KIT):
 def build_if_stale(folder=tables.FOLDER, kit=tables.KIT, force=False, report=print):
     expected_record(kit)
     return tables.build_if_stale(
-        "mismatch", Path(folder) / NAME, lambda: current(folder, kit), lambda: build(folder, kit),
+        "mismatch", Path(folder) / NAME, lambda: up_to_date(folder, kit), lambda: build(folder, kit),
         f"{len(SIZES)} sizes of {len(tables.DEVICES)} devices, {PAIRS} pairs each", force,
         report)
 

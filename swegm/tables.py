@@ -388,7 +388,7 @@ def build(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KI
     return path
 
 
-def current(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT):
+def up_to_date(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT):
     try:
         load(device, corner, temperature, folder, width, kit)
     except TableError:
@@ -402,7 +402,7 @@ def build_all(folder=FOLDER, jobs=None, force=False, report=print, tables=None):
     wanted = tables if tables is not None else every_table()
     for request in wanted:
         expected_record(*request)
-    todo = [request for request in wanted if force or not current(*request, folder=folder)]
+    todo = [request for request in wanted if force or not up_to_date(*request, folder=folder)]
     jobs = jobs or os.cpu_count() or 1
     start = time.monotonic()
     done = len(wanted) - len(todo)
@@ -567,14 +567,14 @@ class Table:
         key = name.lower().replace(" ", "")
         if key == "ft":
             return found["gm"] / (2 * math.pi * found["cgg"])
-        if key == "vdsat":
+        if key == "vstar":
             return 2 * found["id"] / found["gm"]
         if key in found:
             return found[key]
         top, slash, bottom = key.partition("/")
         if slash and top in found and bottom in found:
             return found[top] / found[bottom]
-        known = ", ".join(QUANTITIES + ("vgs", "w", "ft", "vdsat"))
+        known = ", ".join(QUANTITIES + ("vgs", "w", "ft", "vstar"))
         raise TableError(f"unknown quantity {name!r}, use one of {known} or a ratio of two")
 
     def point(self, l, vds, vsb, vgs):

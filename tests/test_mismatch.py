@@ -177,7 +177,7 @@ def test_missing_record_fails_in_one_line(tmp_path):
     with pytest.raises(mismatch.MismatchError, match=message) as error:
         mismatch.load(tmp_path)
     assert "\n" not in str(error.value)
-    assert not mismatch.current(tmp_path)
+    assert not mismatch.up_to_date(tmp_path)
 
 
 @pytest.mark.parametrize("text", ["{\"format\": 1, \"kit\"", "not a record\n" * 20, "[1, 2]"])
@@ -206,7 +206,7 @@ def test_stale_record_fails(tmp_path, change):
     copy_record(tmp_path, change)
     with pytest.raises(mismatch.MismatchError, match="was built for.*rebuild it with make tables"):
         mismatch.load(tmp_path)
-    assert not mismatch.current(tmp_path)
+    assert not mismatch.up_to_date(tmp_path)
 
 
 @pytest.mark.parametrize("name", ["mismatch.py", "tables.py", "spice.py",
@@ -214,7 +214,7 @@ def test_stale_record_fails(tmp_path, change):
 def test_change_in_a_builder_file_makes_the_record_stale(tmp_path, monkeypatch, name):
     copy_record(tmp_path)
     root = sources.copy_package(tmp_path / "package", monkeypatch)
-    assert mismatch.current(tmp_path)
+    assert mismatch.up_to_date(tmp_path)
 
     sources.change(root / name)
     with pytest.raises(mismatch.MismatchError, match="was built for builder code"):

@@ -136,7 +136,7 @@ def test_missing_record_fails_in_one_line(tmp_path):
     with pytest.raises(passives.PassivesError, match=message) as error:
         passives.load(tmp_path)
     assert "\n" not in str(error.value)
-    assert not passives.current(tmp_path)
+    assert not passives.up_to_date(tmp_path)
 
 
 @pytest.mark.parametrize("text", ["{\"format\": 1, \"kit\"", "not a record\n" * 20, "[1, 2]"])
@@ -164,7 +164,7 @@ def test_stale_record_fails(tmp_path, change):
     copy_record(tmp_path, change)
     with pytest.raises(passives.PassivesError, match="was built for.*rebuild it with make tables"):
         passives.load(tmp_path)
-    assert not passives.current(tmp_path)
+    assert not passives.up_to_date(tmp_path)
 
 
 @pytest.mark.parametrize("name", ["passives.py", "tables.py", "spice.py",
@@ -172,7 +172,7 @@ def test_stale_record_fails(tmp_path, change):
 def test_change_in_a_builder_file_makes_the_record_stale(tmp_path, monkeypatch, name):
     copy_record(tmp_path)
     root = sources.copy_package(tmp_path / "package", monkeypatch)
-    assert passives.current(tmp_path)
+    assert passives.up_to_date(tmp_path)
 
     sources.change(root / name)
     with pytest.raises(passives.PassivesError, match="was built for builder code"):
@@ -196,7 +196,7 @@ def test_record_with_a_figure_that_is_not_a_number_fails(tmp_path, change):
     with pytest.raises(passives.PassivesError, match=message) as error:
         passives.load(tmp_path)
     assert "\n" not in str(error.value)
-    assert not passives.current(tmp_path)
+    assert not passives.up_to_date(tmp_path)
 
 
 def test_record_without_a_corner_fails(tmp_path):

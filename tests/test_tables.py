@@ -137,10 +137,10 @@ def test_ratio_round_trip(typical, device, ratio):
 def test_named_ratios_follow_their_definitions(typical):
     table = typical["nfet_01v8"]
     found = {name: table.look(name, 2.0, 0.9, 0.2, vgs=0.7)
-             for name in ("id", "gm", "gds", "cgg", "ft", "vdsat", "id/w", "cgg/w", "gm/gds")}
+             for name in ("id", "gm", "gds", "cgg", "ft", "vstar", "id/w", "cgg/w", "gm/gds")}
     assert found["ft"] == pytest.approx(found["gm"] / (2 * math.pi * found["cgg"]), rel=1e-9,
                                         abs=0)
-    assert found["vdsat"] == pytest.approx(2 * found["id"] / found["gm"], rel=1e-9, abs=0)
+    assert found["vstar"] == pytest.approx(2 * found["id"] / found["gm"], rel=1e-9, abs=0)
     assert found["id/w"] == pytest.approx(found["id"] / tables.FINGER_WIDTH, rel=1e-9, abs=0)
     assert found["cgg/w"] == pytest.approx(found["cgg"] / tables.FINGER_WIDTH, rel=1e-9, abs=0)
     assert found["gm/gds"] == pytest.approx(found["gm"] / found["gds"], rel=1e-9, abs=0)
@@ -515,7 +515,7 @@ def test_record_that_does_not_match_is_refused(tmp_path, change):
     copy_table(tmp_path, change=change)
     with pytest.raises(tables.TableError, match="was built for.*rebuild it with make tables"):
         tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
-    assert not tables.current("nfet_01v8", "tt", 27, folder=tmp_path)
+    assert not tables.up_to_date("nfet_01v8", "tt", 27, folder=tmp_path)
 
 
 def test_other_finger_width_is_refused():
@@ -531,10 +531,10 @@ def test_other_finger_width_is_refused():
 def test_change_in_a_builder_file_makes_the_tables_stale(tmp_path, monkeypatch, name):
     copy_table(tmp_path)
     root = sources.copy_package(tmp_path / "package", monkeypatch)
-    assert tables.current("nfet_01v8", "tt", 27, folder=tmp_path)
+    assert tables.up_to_date("nfet_01v8", "tt", 27, folder=tmp_path)
 
     sources.change(root / name)
-    assert not tables.current("nfet_01v8", "tt", 27, folder=tmp_path)
+    assert not tables.up_to_date("nfet_01v8", "tt", 27, folder=tmp_path)
     with pytest.raises(tables.TableError, match="was built for builder code [0-9a-f]{12}, "
                                                 "asked for the present code [0-9a-f]{12}; rebuild"):
         tables.load("nfet_01v8", "tt", 27, folder=tmp_path)
