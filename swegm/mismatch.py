@@ -221,14 +221,6 @@ def build(folder=tables.FOLDER, kit=tables.KIT, work=None):
     return tables.write_json(folder / NAME, whole)
 
 
-def up_to_date(folder=tables.FOLDER, kit=tables.KIT):
-    try:
-        load(folder, kit)
-    except tables.TableError:
-        return False
-    return True
-
-
 def build_if_stale(folder=tables.FOLDER, kit=tables.KIT, force=False, report=print):
     expected_record(kit)
     return tables.build_if_stale(
@@ -272,3 +264,7 @@ def load(folder=tables.FOLDER, kit=tables.KIT):
             raise MismatchError(f"mismatch record {path} holds no valid fit of {device}, "
                                 f"rebuild it with make tables")
     return found
+
+
+def up_to_date(folder=tables.FOLDER, kit=tables.KIT):
+    return tables.loads(load, folder, kit)

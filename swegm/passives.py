@@ -180,14 +180,6 @@ def build(folder=tables.FOLDER, kit=tables.KIT, work=None):
     return tables.write_json(folder / NAME, whole)
 
 
-def up_to_date(folder=tables.FOLDER, kit=tables.KIT):
-    try:
-        load(folder, kit)
-    except tables.TableError:
-        return False
-    return True
-
-
 def build_if_stale(folder=tables.FOLDER, kit=tables.KIT, force=False, report=print):
     expected_record(kit)
     return tables.build_if_stale(
@@ -250,3 +242,7 @@ def load(folder=tables.FOLDER, kit=tables.KIT):
         raise PassivesError(f"passives record {path} holds a figure that is not a number, "
                             f"rebuild it with make tables")
     return Passives(record, path)
+
+
+def up_to_date(folder=tables.FOLDER, kit=tables.KIT):
+    return tables.loads(load, folder, kit)

@@ -388,12 +388,17 @@ def build(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KI
     return path
 
 
-def up_to_date(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT):
+def loads(load, *arguments):
+    """True when a record loads, False when it is missing, unreadable or stale."""
     try:
-        load(device, corner, temperature, folder, width, kit)
+        load(*arguments)
     except TableError:
         return False
     return True
+
+
+def up_to_date(device, corner, temperature, folder=FOLDER, width=FINGER_WIDTH, kit=KIT):
+    return loads(load, device, corner, temperature, folder, width, kit)
 
 
 def build_all(folder=FOLDER, jobs=None, force=False, report=print, tables=None):
