@@ -59,6 +59,14 @@ def size_command(arguments):
     if missed:
         print(f"size: written with unmet budgets {', '.join(names)}: {details}")
 
+    # The budgets judge the figures as ngspice simulates the resistor.
+    for line in sizing.coefficient_lines(found):
+        print(f"size: {line}")
+    _, only = sizing.coefficient_misses(design, found, budget)
+    if only:
+        names, details = sizing.unmet(only)
+        print(f"size: unmet only with the resistor coefficient {', '.join(names)}: {details}")
+
 
 def views_command(arguments):
     for path in views.write_all(arguments.root, arguments.sizes):

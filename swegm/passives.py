@@ -2,6 +2,7 @@
 # passives.py: poly resistor and MiM capacitor per unit size
 # ----------------------------------------------------------------------------
 
+import ast
 import math
 import re
 from pathlib import Path
@@ -41,11 +42,189 @@ FREQUENCY = 1e3
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = ([-+\d.eE]+)", re.MULTILINE)
 
 TEMPERATURE_NOTE = ("the body of res_xhigh_po is a resistance expression of its own voltage, "
-                    "to which ngspice applies no tc1 or tc2, so only its heads follow temperature")
+                    "to which ngspice applies no tc1 or tc2, so only its heads follow temperature; "
+                    "the coefficients the kit declares are under coefficients and are applied "
+                    "by hand")
+
+# Where the kit declares the coefficients of the resistor's body and heads
+COEFFICIENT_FILE = "models_resistors.spice"
+SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
+ELEMENTS = {"body": ("rbody",), "head": ("rend1", "rend2")}
+COEFFICIENTS = ("tc1", "tc2", "tnom")
+SHEET_FILE = "parameters_res_{level}.spice"
+
+# Instance of a head inside the resistor of the passives decks
+HEAD_INSTANCE = "r.xr0.x0.rend1"
+
+# Monte Carlo sources of the kit's parameters, at their mean. The switches
+# of the process header set their terms to zero.
+DISTRIBUTIONS = ("gauss", "agauss")
 
 
 class PassivesError(tables.TableError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Declared temperature coefficients
+# ----------------------------------------------------------------------------
+
+def at_temperature(resistance, tc1, tc2, tnom, temperature):
+    """R(T) = R(tnom) (1 + tc1 dT + tc2 dT^2), as SPICE applies a resistor's coefficients."""
+    values = (resistance, tc1, tc2, tnom, temperature)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise PassivesError(f"a resistance at a temperature needs finite numbers, got {values}")
+    if resistance <= 0 or temperature <= -273.15:
+        raise PassivesError(f"no resistance of {resistance:g} ohm at {temperature:g} C")
+    change = temperature - tnom
+    factor = 1 + tc1 * change + tc2 * change ** 2
+    if factor <= 0:
+        raise PassivesError(f"tc1 {tc1:g} and tc2 {tc2:g} leave no resistance at "
+                            f"{temperature:g} C")
+    return resistance * factor
+
+
+def _logical_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise PassivesError(f"cannot read {path} ({failure})") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise PassivesError(f"{path}: a continuation line opens the file")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _assignments(text, where):
+    """name = value pairs of a .param or .model line, values as written."""
+    marks = list(re.finditer(r"([A-Za-z_]\w*)\s*=(?!=)", text))
+    if not marks or text[:marks[0].start()].strip():
+        raise PassivesError(f"{where}: cannot read the assignments {text!r}")
+    found = {}
+    for mark, following in zip(marks, marks[1:] + [None]):
+        value = text[mark.end():following.start() if following else len(text)].strip()
+        if not value:
+            raise PassivesError(f"{where}: {mark.group(1)} has no value")
+        found[mark.group(1).lower()] = value
+    return found
+
+
+def parameters(lines, where):
+    """Every .param of some logical lines, names in lower case."""
+    found = {}
+    for line in lines:
+        if line.lower().startswith(".param"):
+            rest = line[len(".param"):].strip()
+            if rest:
+                found.update(_assignments(rest, where))
+    return found
+
+
+def evaluate(text, known, where, depth=0):
+    """Value of a SPICE expression, names taken from known and evaluated in turn."""
+    if depth > 10:
+        raise PassivesError(f"{where}: parameters refer to each other too deeply")
+    source = text.strip().replace("{", "(").replace("}", ")").strip("'")
+    try:
+        tree = ast.parse(source, mode="eval")
+    except SyntaxError:
+        raise PassivesError(f"{where}: cannot read the expression {text!r}") from None
+
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b,
+                 ast.Pow: lambda a, b: a ** b}
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            inner = value(node.operand)
+            return -inner if isinstance(node.op, ast.USub) else inner
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.Name):
+            name = node.id.lower()
+            if name not in known:
+                raise PassivesError(f"{where}: {text!r} names {node.id}, which is not "
+                                    f"a known parameter")
+            return evaluate(known[name], known, where, depth + 1)
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+                and node.func.id.lower() in DISTRIBUTIONS and node.args):
+            return value(node.args[0])
+        raise PassivesError(f"{where}: cannot evaluate {text!r}")
+
+    try:
+        result = value(tree)
+    except (ZeroDivisionError, OverflowError):
+        raise PassivesError(f"{where}: {text!r} has no value") from None
+    if not math.isfinite(result):
+        raise PassivesError(f"{where}: {text!r} has no finite value")
+    return result
+
+
+def declared_coefficients(path, subcircuit=SUBCIRCUIT):
+    """tc1, tc2 and tnom of the body and heads of a resistor, as the kit writes them."""
+    lines = _logical_lines(path)
+    opening = [index for index, line in enumerate(lines)
+               if line.lower().split()[:2] == [".subckt", subcircuit.lower()]]
+    if len(opening) != 1:
+        raise PassivesError(f"{path}: {len(opening)} definitions of {subcircuit}, expected one")
+    start = opening[0]
+    closing = [index for index in range(start + 1, len(lines))
+               if lines[index].lower().startswith(".ends")]
+    if not closing:
+        raise PassivesError(f"{path}: {subcircuit} has no .ends")
+    inside = lines[start + 1:closing[0]]
+
+    elements = {line.split()[0].lower(): line.split() for line in inside
+                if not line.startswith(".")}
+    models = {}
+    for line in inside:
+        words = line.split(None, 3)
+        if words[0].lower() == ".model" and len(words) == 4 and words[2].lower() == "r":
+            models[words[1].lower()] = words[3]
+
+    found = {}
+    for part, names in ELEMENTS.items():
+        chosen = set()
+        for name in names:
+            words = elements.get(name)
+            if not words or len(words) < 4 or "=" in words[3]:
+                raise PassivesError(f"{path}: {subcircuit} has no element {name} with a model")
+            chosen.add(words[3].lower())
+        if len(chosen) != 1:
+            raise PassivesError(f"{path}: the {part} elements of {subcircuit} use the models "
+                                f"{', '.join(sorted(chosen))}, expected one")
+        model = chosen.pop()
+        if model not in models:
+            raise PassivesError(f"{path}: no .model {model} inside {subcircuit}")
+        where = f"{path}: .model {model}"
+        values = _assignments(models[model], where)
+        missing = [key for key in COEFFICIENTS if key not in values]
+        if missing:
+            raise PassivesError(f"{where} declares no {', '.join(missing)}")
+        found[part] = {"model": model, **{key: values[key] for key in COEFFICIENTS}}
+    return found
+
+
+def corner_coefficients(declared, sheet, header, where):
+    """The declared coefficients evaluated with one corner's sheet parameters."""
+    known = {**parameters(_logical_lines(sheet), str(sheet)),
+             **parameters(header.splitlines(), "process header")}
+    return {part: {key: evaluate(values[key], known, f"{where}: {key} of {values['model']}")
+                   for key in COEFFICIENTS}
+            for part, values in declared.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -115,7 +294,7 @@ def decks(record):
     template = tables.TEMPLATES.get_template("passives.spice.j2")
     common = {"resistor": record["resistor"], "capacitor": record["capacitor"],
               "lengths": record["lengths"], "sides": record["sides"], "bias": record["bias"],
-              "frequency": f"{record['frequency']:g}"}
+              "frequency": f"{record['frequency']:g}", "head": HEAD_INSTANCE}
     files = {corner: f"corner_{corner}.spice" for corner in record["corners"]}
     circuits = {files[corner]: template.render(
         corner=corner, process=record["process"],
@@ -162,7 +341,8 @@ def measure(record, work):
                   for row in resistance]
         resistors[corner] = {"resistance": resistance, "ohm_per_m": per_length,
                              "end_ohm": end, "change": change,
-                             "tc_per_kelvin": temperature_coefficient(change, temperatures)}
+                             "tc_per_kelvin": temperature_coefficient(change, temperatures),
+                             "head_ohm": single(f"h_{corner}")}
 
         capacitance = [single(f"c_{corner}_{index}") for index in range(len(record["sides"]))]
         per_area, per_perimeter = plate([(side, side) for side in record["sides"]], capacitance)
@@ -171,12 +351,44 @@ def measure(record, work):
     return {"resistors": resistors, "capacitors": capacitors}
 
 
+def _one_file(files, pattern, corner):
+    chosen = [path for path in files if re.fullmatch(pattern, Path(path).name)]
+    if len(chosen) != 1:
+        raise PassivesError(f"the models of res and cap {corner} hold {len(chosen)} files "
+                            f"named {pattern}, expected one")
+    return Path(chosen[0])
+
+
+def coefficients(record):
+    """The coefficients the kit declares, with the file read, and their values by corner."""
+    declared, source, by_corner = None, None, {}
+    for corner in record["corners"]:
+        try:
+            files = spice.model_files(record["process"], corner, corner, kit=record["kit"])
+            header = spice.process_header(record["process"], record["temperatures"][0], corner,
+                                          corner, kit=record["kit"])
+        except spice.SpiceError as error:
+            raise PassivesError(str(error)) from None
+        path = _one_file(files, re.escape(COEFFICIENT_FILE), corner)
+        if source is None:
+            source, declared = path, declared_coefficients(path)
+        elif path != source:
+            raise PassivesError(f"res and cap {corner} read {path}, the others {source}")
+        sheet = _one_file(files, SHEET_FILE.format(level=r"\w+"), corner)
+        by_corner[corner] = {"sheet": str(sheet),
+                             **corner_coefficients(declared, sheet, header, str(source))}
+    return {"file": str(source), "subcircuit": SUBCIRCUIT, "declared": declared,
+            "corners": by_corner}
+
+
 def build(folder=tables.FOLDER, kit=tables.KIT, work=None):
     """Measures both passives at every corner and writes their record."""
     record = expected_record(kit)
     folder = Path(folder)
     work = Path(work) if work else folder / "runs" / "passives"
-    whole = {**record, "temperature_note": TEMPERATURE_NOTE, **measure(record, work)}
+    declared = coefficients(record)
+    whole = {**record, "temperature_note": TEMPERATURE_NOTE, "coefficients": declared,
+             **measure(record, work)}
     return tables.write_json(folder / NAME, whole)
 
 
@@ -228,6 +440,58 @@ class Passives:
         per_area, per_perimeter = self.capacitor(corner)
         return per_area * w_um * l_um * 1e-12 + per_perimeter * 2 * (w_um + l_um) * 1e-6
 
+    # ------------------------------------------------------------------------
+    # Resistor at a temperature
+    # ------------------------------------------------------------------------
+
+    def coefficients(self, part, corner="typical"):
+        """tc1, tc2 and tnom the kit declares for the body or the heads."""
+        found = self.record["coefficients"]["corners"][self._corner(corner)]
+        if part not in found:
+            raise PassivesError(f"unknown part {part!r} of {RESISTOR}, the record holds "
+                                f"body and head")
+        return tuple(found[part][key] for key in COEFFICIENTS)
+
+    def head(self, corner="typical", temperature=None):
+        """One head in ohm, at tnom or at a temperature."""
+        found = self.record["resistors"][self._corner(corner)]["head_ohm"]
+        if temperature is None:
+            return found
+        return at_temperature(found, *self.coefficients("head", corner), temperature)
+
+    def body(self, length_um, corner="typical"):
+        """The body in ohm, which ngspice holds at this value at every temperature."""
+        nominal = self.record["temperatures"][0]
+        return self.resistance(length_um, corner) - 2 * self.head(corner, nominal)
+
+    def simulated(self, length_um, corner="typical", temperature=27):
+        """Resistance as ngspice gives it, the heads alone following temperature."""
+        return self.body(length_um, corner) + 2 * self.head(corner, temperature)
+
+    def declared(self, length_um, corner="typical", temperature=27):
+        """Resistance with the kit's coefficients applied to the body and the heads."""
+        body = at_temperature(self.body(length_um, corner), *self.coefficients("body", corner),
+                              temperature)
+        return body + 2 * self.head(corner, temperature)
+
+    def coefficient_ratio(self, length_um, corner="typical", temperature=27):
+        return self.declared(length_um, corner, temperature) / self.simulated(
+            length_um, corner, temperature)
+
+    def length_for(self, resistance, corner="typical", temperature=27):
+        """Length in um that ngspice gives this resistance at a temperature."""
+        per_length, _ = self.resistor(corner)
+        length = (resistance - self.simulated(0.0, corner, temperature)) / (per_length * 1e-6)
+        if not math.isfinite(length) or length <= 0:
+            raise PassivesError(f"no length of {RESISTOR} gives {resistance:g} ohm at "
+                                f"{temperature:g} C")
+        return length
+
+    def scaled_length(self, length_um, corner="typical", temperature=27):
+        """Length that gives in ngspice what the kit declares for length_um at a temperature."""
+        return self.length_for(self.declared(length_um, corner, temperature), corner,
+                               temperature)
+
 
 def load(folder=tables.FOLDER, kit=tables.KIT):
     expected = expected_record(kit)
@@ -238,8 +502,13 @@ def load(folder=tables.FOLDER, kit=tables.KIT):
     try:
         figures = [value for corner in CORNERS for value in (
             record["resistors"][corner]["ohm_per_m"], record["resistors"][corner]["end_ohm"],
+            record["resistors"][corner]["head_ohm"],
             record["capacitors"][corner]["farad_per_m2"],
             record["capacitors"][corner]["farad_per_m"])]
+        figures += [record["coefficients"]["corners"][corner][part][key]
+                    for corner in CORNERS for part in ELEMENTS for key in COEFFICIENTS]
+        if not isinstance(record["coefficients"]["file"], str):
+            raise TypeError("the file of the coefficients is not named")
     except KeyError as error:
         raise PassivesError(f"passives record {path} lacks {error}, "
                             f"rebuild it with make tables") from None

@@ -84,7 +84,15 @@ FIGURES = {
     "reference_ua":       ("max", "uA", "beta-multiplier branch current"),
     "tail_ua":            ("max", "uA", "tail current"),
     "fold_ua":            ("max", "uA", "current of each folding source"),
+    "pair_gm_us":         ("min", "uS", "gm of each input device"),
 }
+
+# Figures written a second time with the kit's resistor coefficient applied
+# by hand, which ngspice drops on the body of res_xhigh_po
+COEFFICIENT_FIGURES = ("reference_ua", "tail_ua", "fold_ua", "pair_gm_us", "ota_current_ua",
+                       "supply_current_ua", "gain_db_0v4", "gain_db_1v4", "crossing_khz",
+                       "phase_margin_deg", "settling_ns")
+COEFFICIENT_SUFFIX = "_tc"
 
 
 class SizingError(RuntimeError):
@@ -678,13 +686,21 @@ def reference_current(models, corner, design, resistance):
         raise SizingError(f"the beta multiplier has no operating point at {corner.name}") from None
 
 
-def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4)):
-    """Currents, node voltages and small-signal figures of sh_ota at a corner."""
+def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4), coefficient=False):
+    """Currents, node voltages and small-signal figures of sh_ota at a corner.
+
+    With coefficient, each resistor is scaled from what ngspice gives to what
+    the kit's tc1 and tc2 declare at the corner's temperature.
+    """
     devices = design.devices
     vdd, vr = corner.vdd, design.reset_level
     level = corner.res
     resistance = {name: models.passives.resistance(length, level)
                   for name, length in design.resistors.items()}
+    if coefficient:
+        resistance = {name: value * models.passives.coefficient_ratio(
+                          design.resistors[name], level, corner.temperature)
+                      for name, value in resistance.items()}
 
     reference = reference_current(models, corner, design, resistance["xrb"])
     nb = diode_voltage(models, corner, devices["bias_diode"], reference)
@@ -861,9 +877,9 @@ def _db(gain):
     return 20 * math.log10(gain) if gain > 0 else 0.0
 
 
-def corner_figures(models, corner, design, budget):
+def corner_figures(models, corner, design, budget, coefficient=False):
     conditions = budget.conditions
-    op = operating_point(models, corner, design)
+    op = operating_point(models, corner, design, coefficient=coefficient)
     points = op["points"]
     pair, fold, mirror = points["pair"], points["fold"], points["mirror"]
     cascode, mirror_cascode = points["cascode"], points["mirror_cascode"]
@@ -980,6 +996,7 @@ def corner_figures(models, corner, design, budget):
     figures["reference_ua"] = op["reference"] * 1e6
     figures["tail_ua"] = op["tail"] * 1e6
     figures["fold_ua"] = op["fold"] * 1e6
+    figures["pair_gm_us"] = pair["gm"] * 1e6
 
     # hold error at vout
     hold = budget.hold
@@ -991,6 +1008,14 @@ def corner_figures(models, corner, design, budget):
     figures["load_pf"] = load * 1e12
     figures["operating"] = op
     return figures
+
+
+def with_coefficient(models, design, found, budget):
+    """Adds to each corner's figures, under coefficient, those with the resistor coefficient."""
+    for name, figures in found.items():
+        figures["coefficient"] = corner_figures(models, models.corners[name], design, budget,
+                                                coefficient=True)
+    return found
 
 
 def _residue(step, slew, load, gm, beta, crossing, margin, held, doublets):
@@ -1091,6 +1116,28 @@ def misses(design, figures_by_corner, budget):
         found.append(("capacitor_area_um2", "layout", capacitors,
                       budget.limits["capacitor_area_um2"]))
     return found
+
+
+def coefficient_misses(design, figures_by_corner, budget):
+    """Budgets the figures miss with the resistor coefficient, and those missed only so."""
+    plain = {name for name, _, _, _ in misses(design, figures_by_corner, budget)}
+    declared = misses(design, {corner: figures["coefficient"]
+                               for corner, figures in figures_by_corner.items()}, budget)
+    return declared, [miss for miss in declared if miss[0] not in plain]
+
+
+def coefficient_lines(figures_by_corner):
+    """Worst of each figure as ngspice simulates it and with the resistor coefficient."""
+    lines = []
+    for name in COEFFICIENT_FIGURES:
+        sense, unit, _ = FIGURES[name]
+        plain = worst({corner: figures[name] for corner, figures in figures_by_corner.items()},
+                      sense)
+        declared = worst({corner: figures["coefficient"][name]
+                          for corner, figures in figures_by_corner.items()}, sense)
+        lines.append(f"{name} {plain[1]:.4g} {unit} at {plain[0]}, with the resistor "
+                     f"coefficient {declared[1]:.4g} {unit} at {declared[0]}")
+    return lines
 
 
 def check(design, figures_by_corner, budget):
@@ -1390,12 +1437,13 @@ def size(models, budget, report=None, finalists=30):
             continue
         found_misses = misses(design, found, budget)
         if not found_misses:
-            return design, found, []
+            return design, with_coefficient(models, design, found, budget), []
         if best is None or shortfall(found_misses) < shortfall(best[2]):
             best = (design, found, found_misses)
     if best is None:
         raise SizingError("no finalist could be judged at every corner")
-    return best
+    design, found, found_misses = best
+    return design, with_coefficient(models, design, found, budget), found_misses
 
 
 # ----------------------------------------------------------------------------
@@ -1484,7 +1532,7 @@ def evaluate(models, budget, devices, resistors, source):
     design.switches = size_switches(models, budget, ch, vr, SWITCH_CROSSING)
     found = {name: corner_figures(models, models.corners[name], design, budget)
              for name in _corner_order(models.corners, budget)}
-    return design, found, misses(design, found, budget)
+    return design, with_coefficient(models, design, found, budget), misses(design, found, budget)
 
 
 def unmet(found_misses):
@@ -1556,12 +1604,16 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
              "# " + "-" * 76, "# sizes.toml: sizes and expected figures of sh_ota and one bank",
              "# " + "-" * 76, ""]
     names, _ = unmet(found_misses)
+    declared_misses, only_misses = coefficient_misses(design, figures_by_corner, budget)
+    declared_names, _ = unmet(declared_misses)
+    only_declared, _ = unmet(only_misses)
     a_vgs = {kind: models.a_vgs(kind) * 1e9 for kind in MODELS}
     choice = {key: (list(value) if isinstance(value, tuple) else value)
               for key, value in design.choice.items() if key != "capacitance_density"}
     _table(lines, "sizer", {
         "meets_every_budget": not found_misses,
         "unmet": names,
+        "unmet_with_coefficient": only_declared,
         "corners": list(figures_by_corner),
         "a_vgs_mv_um": a_vgs,
         "capacitance_ff_um2": design.choice["capacitance_density"] * 1e15,
@@ -1571,6 +1623,8 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
     # devices
     _ruled(lines, "sh_ota devices")
     operating = {corner: figures["operating"] for corner, figures in figures_by_corner.items()}
+    declared = {corner: figures["coefficient"]["operating"]
+                for corner, figures in figures_by_corner.items()}
     for name, (role, description, part, key) in instances(design.devices).items():
         values = {"model": MODELS[part.kind], "w": part.w, "l": part.l, "nf": part.nf,
                   "role": description}
@@ -1588,7 +1642,9 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
         _table(lines, f"resistors.{name}", {
             "model": RESISTOR_MODEL, "l": length, "role": RESISTORS[name],
             "kohm": _spread({corner: op["resistance"][name] / 1e3
-                             for corner, op in operating.items()}, "max")})
+                             for corner, op in operating.items()}, "max"),
+            "kohm" + COEFFICIENT_SUFFIX: _spread({corner: op["resistance"][name] / 1e3
+                                                  for corner, op in declared.items()}, "max")})
 
     currents = {}
     for label, key in (("reference_ua", "reference"), ("tail_ua", "tail"), ("fold_ua", "fold"),
@@ -1647,6 +1703,18 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
             values["budget"] = checks[budget_name][2](budget)
             values["met"] = budget_name not in names
         _table(lines, f"expected.{name}", values)
+
+    # the same with the resistor coefficient, judged but not counted as unmet
+    for name in COEFFICIENT_FIGURES:
+        sense, unit, about = FIGURES[name]
+        values = _spread({corner: figures["coefficient"][name]
+                          for corner, figures in figures_by_corner.items()}, sense)
+        values.update({"unit": unit, "about": f"{about}, with the kit's resistor coefficient"})
+        budget_name = budgets.get(name)
+        if budget_name in checks:
+            values["budget"] = checks[budget_name][2](budget)
+            values["met"] = budget_name not in declared_names
+        _table(lines, f"expected.{name}{COEFFICIENT_SUFFIX}", values)
     gates, capacitors = area(design, budget)
     _table(lines, "expected.area", {
         "gates_um2": gates, "gates_budget_um2": budget.limits["ota_gate_area_um2"],

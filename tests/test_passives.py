@@ -3,11 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
+import re
+from pathlib import Path
 
+import jinja2
 import pytest
 
-from swegm import passives, tables
+from swegm import passives, spice, tables
 from tests import sources
+
+CASES = Path(__file__).parent / "cases"
+TEMPERATURES = (-40, 27, 85)
 
 
 @pytest.fixture(scope="module")
@@ -128,6 +135,227 @@ def test_unknown_corner_fails(built):
 
 
 # ----------------------------------------------------------------------------
+# Declared coefficients
+# ----------------------------------------------------------------------------
+
+def render(name, **values):
+    environment = jinja2.Environment(trim_blocks=True, lstrip_blocks=True,
+                                     undefined=jinja2.StrictUndefined)
+    return environment.from_string((CASES / name).read_text()).render(**values)
+
+
+def run_at_temperatures(deck, folder, temperatures):
+    found = spice.run(deck, folder)
+    done = [float(value) for value in
+            passives.ANALYSIS.findall((folder / "run.out").read_text())]
+    assert done == [float(value) for value in temperatures], "ngspice did not set temperature"
+    return found
+
+
+@pytest.mark.parametrize("temperature, factor", [(85, 0.86152), (-40, 1.1719575), (25, 1.0)])
+def test_resistance_at_a_temperature_matches_a_hand_calculation(temperature, factor):
+    # tc1 -2.47e-3 and tc2 2.7e-6 from 25 C: 85 C is 60 K above, 1 - 0.1482 + 0.00972;
+    # -40 C is 65 K below, 1 + 0.16055 + 0.0114075
+    found = passives.at_temperature(100e3, -2.47e-3, 2.7e-6, 25, temperature)
+    assert found == pytest.approx(100e3 * factor, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("values", [
+    (float("nan"), -2.47e-3, 2.7e-6, 25, 85),
+    (100e3, -2.47e-3, float("inf"), 25, 85),
+    (100e3, "-2.47e-3", 2.7e-6, 25, 85),
+    (-100e3, -2.47e-3, 2.7e-6, 25, 85),
+    (0.0, -2.47e-3, 2.7e-6, 25, 85),
+    (100e3, -2.47e-3, 2.7e-6, 25, -273.15),
+    (100e3, -2e-2, 0.0, 25, 85),
+], ids=["nan_resistance", "infinite_tc2", "text_tc1", "negative", "zero", "absolute_zero",
+        "factor_below_zero"])
+def test_resistance_at_a_temperature_refuses_bad_input(values):
+    with pytest.raises(passives.PassivesError):
+        passives.at_temperature(*values)
+
+
+def test_record_names_the_file_and_holds_the_kit_coefficients(built):
+    source = built.record["coefficients"]
+    models = spice.model_files(passives.PROCESS)
+    assert Path(source["file"]) in models and Path(source["file"]).name == "models_resistors.spice"
+    assert source["subcircuit"] == "sky130_fd_pr__res_xhigh_po"
+    declared = source["declared"]
+    assert declared["body"]["tc1"] == "{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}"
+    assert (declared["head"]["tc1"], declared["head"]["tc2"]) == ("-4.3e-4", "-1.3e-5")
+
+    # rs is 2000 ohm per square at typical and moves by 300 at high and low
+    for corner, rs in (("typical", 2000), ("high", 2300), ("low", 1700)):
+        assert built.coefficients("body", corner) == pytest.approx(
+            (-1.47e-3 - 5e-7 * rs, 2.7e-6, 25), rel=1e-12, abs=0)
+        assert built.coefficients("head", corner) == pytest.approx(
+            (-4.3e-4, -1.3e-5, 25), rel=1e-12, abs=0)
+
+
+def test_unknown_part_fails(built):
+    with pytest.raises(passives.PassivesError, match="unknown part 'contact'"):
+        built.coefficients("contact")
+
+
+# A plain R element with a model is the case ngspice does apply tc1 and tc2 to.
+def test_resistance_at_a_temperature_matches_ngspice_on_a_plain_resistor(built, tmp_path):
+    parts = []
+    for corner in passives.CORNERS:
+        for part in passives.ELEMENTS:
+            tc1, tc2, tnom = built.coefficients(part, corner)
+            parts.append({"name": f"{part}_{corner}", "ohm": 100e3 if part == "body" else 112.0,
+                          "tc1": f"{tc1:.10g}", "tc2": f"{tc2:.10g}", "tnom": f"{tnom:g}",
+                          "coefficients": (tc1, tc2, tnom)})
+    deck = render("plain_resistor.spice.j2", parts=parts, bias=0.1, temperatures=TEMPERATURES)
+    found = run_at_temperatures(deck, tmp_path, TEMPERATURES)
+    for step, temperature in enumerate(TEMPERATURES):
+        for part in parts:
+            expected = passives.at_temperature(part["ohm"], *part["coefficients"], temperature)
+            measured = found[f"r_{part['name']}_{step}"][0]
+            assert measured == pytest.approx(expected, rel=1e-6, abs=0), (part["name"],
+                                                                          temperature)
+
+
+# 50 um measures 368.58 kohm at -40, 27 and 85 C, where the kit's coefficient
+# gives 17% more and 14% less. This fails once ngspice applies it.
+def test_kit_resistor_stays_flat_in_ngspice(built, tmp_path):
+    scaled = [built.scaled_length(50.0, "typical", temperature) for temperature in TEMPERATURES]
+    lengths = [50.0] + scaled
+    deck = render("kit_resistor.spice.j2", resistor=passives.RESISTOR, bias=passives.BIAS,
+                  header=spice.process_header(passives.PROCESS, 27), lengths=lengths,
+                  temperatures=TEMPERATURES)
+    found = run_at_temperatures(deck, tmp_path, TEMPERATURES)
+    nominal = found["r_1_0"][0]
+    for step, temperature in enumerate(TEMPERATURES):
+        measured = found[f"r_{step}_0"][0]
+        assert abs(measured / nominal - 1) < 1e-3, (
+            f"ngspice now moves {passives.RESISTOR} by {measured / nominal - 1:+.2%} from 27 C "
+            f"to {temperature} C, so it applies the body's coefficient itself; the hand "
+            f"scaling of passives and the sizer must then be dropped")
+        assert built.simulated(50.0, "typical", temperature) == pytest.approx(
+            measured, rel=1e-4, abs=0), temperature
+
+        # the scaled length gives in ngspice what the kit declares for 50 um
+        declared = built.declared(50.0, "typical", temperature)
+        assert found[f"r_{step}_{step + 1}"][0] == pytest.approx(declared, rel=1e-3, abs=0)
+    assert built.declared(50.0, "typical", 85) / built.simulated(50.0, "typical", 85) < 0.87
+    assert built.declared(50.0, "typical", -40) / built.simulated(50.0, "typical", -40) > 1.16
+
+
+def test_scaled_length_matches_a_hand_calculation(built):
+    per_length, end = built.resistor("typical")
+    head = built.head("typical")
+    tc1, tc2, tnom = built.coefficients("body", "typical")
+    head_tc1, head_tc2, _ = built.coefficients("head", "typical")
+
+    # tnom is 25 C for both. At 85 C the heads follow their coefficient in
+    # ngspice, the body does not.
+    head_27 = head * (1 + head_tc1 * 2 + head_tc2 * 4)
+    head_85 = head * (1 + head_tc1 * 60 + head_tc2 * 3600)
+    body = per_length * 50e-6 + end - 2 * head_27
+    declared = body * (1 + tc1 * (85 - tnom) + tc2 * (85 - tnom) ** 2) + 2 * head_85
+    length = (declared - (end - 2 * head_27 + 2 * head_85)) / (per_length * 1e-6)
+    assert built.declared(50.0, "typical", 85) == pytest.approx(declared, rel=1e-12, abs=0)
+    assert built.scaled_length(50.0, "typical", 85) == pytest.approx(length, rel=1e-12, abs=0)
+    assert 42 < length < 44
+    assert built.length_for(built.simulated(80.0, "high", -40), "high", -40) == pytest.approx(
+        80.0, rel=1e-12, abs=0)
+
+
+def test_length_for_a_resistance_below_the_ends_fails(built):
+    with pytest.raises(passives.PassivesError, match="no length"):
+        built.length_for(-500.0, "typical", 27)
+
+
+# ----------------------------------------------------------------------------
+# Reading the kit's coefficients
+# ----------------------------------------------------------------------------
+
+MODEL_CASE = CASES / "xhigh_model.spice"
+SHEET_CASE = CASES / "xhigh_sheet.spice"
+
+
+def test_coefficients_of_a_written_case_are_read_and_evaluated():
+    declared = passives.declared_coefficients(MODEL_CASE)
+    assert declared == {
+        "body": {"model": "resbody", "tc1": "{-1.0e-3-1e-6*sw_sky130_fd_pr__res_xhigh_po_rs}",
+                 "tc2": "3.0e-6", "tnom": "20"},
+        "head": {"model": "reshead", "tc1": "-5e-4", "tc2": "-1e-5", "tnom": "30"}}
+
+    # rs = 1500 + 1 * 250, the Monte Carlo term switched off by the header
+    found = passives.corner_coefficients(declared, SHEET_CASE, spice.process_header("tt", 27),
+                                         str(MODEL_CASE))
+    assert found["body"] == pytest.approx({"tc1": -2.75e-3, "tc2": 3e-6, "tnom": 20},
+                                          rel=1e-12, abs=0)
+    assert found["head"] == pytest.approx({"tc1": -5e-4, "tc2": -1e-5, "tnom": 30},
+                                          rel=1e-12, abs=0)
+
+
+MODEL_CASES = {
+    "no_tc2":         ("tc2 = 3.0e-6", "", "resbody declares no tc2"),
+    "no_tnom":        ("+ tnom = 20", "", "resbody declares no tnom"),
+    "no_subcircuit":  (".subckt  sky130_fd_pr__res_xhigh_po", ".subckt  other_res",
+                       "0 definitions of sky130_fd_pr__res_xhigh_po"),
+    "no_ends":        (".ends sky130_fd_pr__res_xhigh_po", "", "has no .ends"),
+    "no_body_model":  (".model resbody r", ".model resbulk r", "no .model resbody"),
+    "no_body":        ("rbody t1 t2 resbody", "rbulk t1 t2 resbody", "no element rbody"),
+    "heads_differ":   ("rend2 t2 r1 reshead", "rend2 t2 r1 resbody",
+                       "head elements .* use the models resbody, reshead"),
+    "no_equals":      ("tc1 = -5e-4", "tc1 -5e-4", "cannot read the assignments"),
+}
+
+
+@pytest.mark.parametrize("case", MODEL_CASES)
+def test_garbled_model_file_fails(case, tmp_path):
+    old, new, message = MODEL_CASES[case]
+    text = MODEL_CASE.read_text()
+    assert old in text
+    path = tmp_path / "model.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(passives.PassivesError, match=message) as error:
+        passives.declared_coefficients(path)
+    assert "\n" not in str(error.value)
+
+
+SHEET_CASES = {
+    "no_rs":         ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_other_rs",
+                      "names sw_sky130_fd_pr__res_xhigh_po_rs, which is not a known parameter"),
+    "garbled":       ("{1500.0+corner_factor*250.0}", "{1500.0+corner_factor*}",
+                      "cannot read the expression"),
+    "unknown_call":  ("GAUSS(0,0.04,1)", "LIMIT(0,0.04,1)", "cannot evaluate"),
+    "division":      ("{1500.0+corner_factor*250.0}", "{1500.0/(corner_factor-1)}",
+                      "has no value"),
+}
+
+
+@pytest.mark.parametrize("case", SHEET_CASES)
+def test_garbled_sheet_fails(case, tmp_path):
+    old, new, message = SHEET_CASES[case]
+    text = SHEET_CASE.read_text()
+    assert old in text
+    path = tmp_path / "sheet.spice"
+    path.write_text(text.replace(old, new, 1))
+    declared = passives.declared_coefficients(MODEL_CASE)
+    with pytest.raises(passives.PassivesError, match=message):
+        passives.corner_coefficients(declared, path, spice.process_header("tt", 27),
+                                     str(MODEL_CASE))
+
+
+def test_garbled_coefficient_fails(tmp_path):
+    path = tmp_path / "model.spice"
+    path.write_text(MODEL_CASE.read_text().replace("tc2 = 3.0e-6", "tc2 = 3.0e-6e", 1))
+    declared = passives.declared_coefficients(path)
+    with pytest.raises(passives.PassivesError, match="tc2 of resbody: cannot read"):
+        passives.corner_coefficients(declared, SHEET_CASE, spice.process_header("tt", 27),
+                                     str(path))
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(passives.PassivesError, match="cannot read"):
+        passives.declared_coefficients(tmp_path / "models_resistors.spice")
+
+
+# ----------------------------------------------------------------------------
 # Errors
 # ----------------------------------------------------------------------------
 
@@ -189,7 +417,9 @@ def test_change_in_a_builder_file_makes_the_record_stale(tmp_path, monkeypatch, 
     lambda record: record["capacitors"]["high"].update(farad_per_m2=float("nan")),
     lambda record: record["capacitors"]["high"].update(farad_per_m=float("inf")),
     lambda record: record["capacitors"]["low"].update(farad_per_m="1.5e-10"),
-], ids=["ohm_per_m", "end_ohm", "farad_per_m2", "farad_per_m", "text"])
+    lambda record: record["resistors"]["high"].update(head_ohm=float("nan")),
+    lambda record: record["coefficients"]["corners"]["low"]["body"].update(tc1="-2.3e-3"),
+], ids=["ohm_per_m", "end_ohm", "farad_per_m2", "farad_per_m", "text", "head_ohm", "tc1"])
 def test_record_with_a_figure_that_is_not_a_number_fails(tmp_path, change):
     copy_record(tmp_path, change)
     message = "passives record .* holds a figure that is not a number, rebuild it with make tables"
@@ -202,6 +432,19 @@ def test_record_with_a_figure_that_is_not_a_number_fails(tmp_path, change):
 def test_record_without_a_corner_fails(tmp_path):
     copy_record(tmp_path, lambda record: record["capacitors"].pop("low"))
     with pytest.raises(passives.PassivesError, match="lacks 'low'"):
+        passives.load(tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("coefficients"), "lacks 'coefficients'"),
+    (lambda record: record["coefficients"]["corners"]["high"].pop("head"), "lacks 'head'"),
+    (lambda record: record["coefficients"]["corners"]["typical"]["body"].pop("tc2"),
+     "lacks 'tc2'"),
+    (lambda record: record["coefficients"].update(file=None), "is unreadable"),
+], ids=["coefficients", "head", "tc2", "file"])
+def test_record_without_coefficients_fails(tmp_path, change, message):
+    copy_record(tmp_path, change)
+    with pytest.raises(passives.PassivesError, match=message):
         passives.load(tmp_path)
 
 

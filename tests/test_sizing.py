@@ -359,9 +359,9 @@ def test_sizer_screens_at_slow_hot_and_slow_cold(models, budget, monkeypatch):
     screened = []
     figures = sizing.corner_figures
 
-    def recorded(models, corner, design, budget):
+    def recorded(models, corner, design, budget, **options):
         screened.append(corner.name)
-        return figures(models, corner, design, budget)
+        return figures(models, corner, design, budget, **options)
 
     monkeypatch.setattr(sizing, "corner_figures", recorded)
     lines = []
@@ -494,6 +494,117 @@ def test_committed_sizes_are_those_the_sizer_writes(drawn, models, budget):
     for name in ("xm1", "xm2", "xmf1", "xmc1", "xmnc1", "xmm1a", "xmm2b", "xmt", "xmb1", "xms3"):
         assert {"model", "w", "l", "nf"} <= set(written["devices"][name])
     assert re.fullmatch(r"[a-z_]+", written["expected"]["settling_ns"]["corner"])
+
+
+# ----------------------------------------------------------------------------
+# Resistor coefficient
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "fast_hot", "slow_cold"])
+def test_coefficient_scales_each_resistor_to_the_kit(drawn, models, corner):
+    design, found, _ = drawn
+    level, temperature = models.corners[corner].res, models.corners[corner].temperature
+    plain = found[corner]["operating"]["resistance"]
+    declared = found[corner]["coefficient"]["operating"]["resistance"]
+    for name, length in design.resistors.items():
+        ratio = models.passives.declared(length, level, temperature) / \
+            models.passives.simulated(length, level, temperature)
+        assert declared[name] / plain[name] == pytest.approx(ratio, rel=1e-12, abs=0), name
+
+
+# A constant-gm bias in weak inversion carries n UT ln(M)/R, so the
+# coefficient moves its current as R/R(T) and not as (R/R(T))^2. The drawn
+# bias sits in moderate inversion and on other process corners than tt, and
+# it follows T/R within 2% (1.4 and 1.9% from tt to slow_cold and fast_hot),
+# so 3% is allowed, against 13 to 15% for a square law.
+@pytest.mark.parametrize("corner", ["fast_hot", "slow_cold"])
+def test_bias_with_the_coefficient_goes_as_t_over_r(drawn, models, corner):
+    design, found, _ = drawn
+    length = design.resistors["xrb"]
+    kelvin = {name: models.corners[name].temperature + 273.15 for name in ("tt", corner)}
+    ratio = {name: models.passives.declared(length, models.corners[name].res,
+                                            models.corners[name].temperature)
+             / models.passives.simulated(length, models.corners[name].res,
+                                         models.corners[name].temperature)
+             for name in ("tt", corner)}
+    plain = found[corner]["reference_ua"]
+    declared = found[corner]["coefficient"]["reference_ua"]
+
+    # the coefficient's own effect at the corner
+    assert declared / plain == pytest.approx(1 / ratio[corner], rel=0.03, abs=0)
+    assert abs(declared / plain - 1 / ratio[corner] ** 2) > 0.1
+
+    # from tt to the corner, both with the coefficient
+    resistance = {name: found[name]["coefficient"]["operating"]["resistance"]["xrb"]
+                  for name in ("tt", corner)}
+    expected = (kelvin[corner] / resistance[corner]) / (kelvin["tt"] / resistance["tt"])
+    found_ratio = declared / found["tt"]["coefficient"]["reference_ua"]
+    assert found_ratio == pytest.approx(expected, rel=0.03, abs=0)
+
+
+def test_figures_with_the_coefficient_move_the_right_way(drawn):
+    _, found, _ = drawn
+    hot, cold = found["fast_hot"], found["slow_cold"]
+    assert hot["coefficient"]["supply_current_ua"] > 1.1 * hot["supply_current_ua"]
+    assert cold["coefficient"]["reference_ua"] < 0.9 * cold["reference_ua"]
+    assert cold["coefficient"]["settling_ns"] > cold["settling_ns"]
+
+
+def _coefficient_case(drawn, budget, limit):
+    design, found, _ = drawn
+    case = _slack(budget)
+    case.limits["supply_current_ua"] = limit
+    return design, found, case
+
+
+def test_budget_missed_only_with_the_coefficient_is_listed_not_failed(drawn, budget, models):
+    design, found, _ = drawn
+    plain = sizing.worst({corner: figures["supply_current_ua"]
+                          for corner, figures in found.items()}, "max")[1]
+    declared = sizing.worst({corner: figures["coefficient"]["supply_current_ua"]
+                             for corner, figures in found.items()}, "max")[1]
+    assert declared > plain * 1.01
+
+    # between the two, the budget is met as ngspice simulates and listed with the coefficient
+    # The drawn OTA misses the slewing rule, which the slack budget keeps.
+    design, found, case = _coefficient_case(drawn, budget, (plain + declared) / 2)
+    plain_misses = sizing.misses(design, found, case)
+    assert [miss[0] for miss in plain_misses] == ["slewing_share"]
+    everything, only = sizing.coefficient_misses(design, found, case)
+    assert [miss[:2] for miss in only] == [("supply_current_ua", "fast_hot")]
+    assert [miss[0] for miss in everything] == ["supply_current_ua", "slewing_share"]
+    written = tomllib.loads(sizing.render(design, found, plain_misses, case, models, COMMAND))
+    assert written["sizer"]["unmet"] == ["slewing_share"]
+    assert written["sizer"]["unmet_with_coefficient"] == ["supply_current_ua"]
+    assert written["expected"]["supply_current_ua"]["met"] is True
+    assert written["expected"]["supply_current_ua_tc"]["met"] is False
+    assert written["expected"]["supply_current_ua_tc"]["worst"] == pytest.approx(
+        declared, rel=1e-4, abs=0)
+
+    # just above the figure with the coefficient, nothing is listed
+    design, found, case = _coefficient_case(drawn, budget, declared * 1.001)
+    everything, only = sizing.coefficient_misses(design, found, case)
+    assert [miss[0] for miss in everything] == ["slewing_share"] and only == []
+
+    # just below the plain figure, it is missed both ways and listed once, as unmet
+    design, found, case = _coefficient_case(drawn, budget, plain * 0.999)
+    everything, only = sizing.coefficient_misses(design, found, case)
+    assert [miss[0] for miss in everything] == ["supply_current_ua", "slewing_share"]
+    assert only == []
+    with pytest.raises(sizing.BudgetError, match="supply_current_ua"):
+        sizing.check(design, found, case)
+
+
+def test_command_prints_both_figures(tmp_path, capsys):
+    output = tmp_path / "sizes.toml"
+    assert cli.main(["size", "--ota", str(DRAWN), "--output", str(output)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    for name in sizing.COEFFICIENT_FIGURES:
+        assert any(re.match(rf"size: {name} \S+ \S* ?at \w+, with the resistor coefficient ",
+                            line) for line in printed), name
+    written = tomllib.loads(output.read_text())
+    for name in sizing.COEFFICIENT_FIGURES:
+        assert {"tt", "worst", "corner"} <= set(written["expected"][name + "_tc"])
 
 
 # ----------------------------------------------------------------------------

@@ -37,6 +37,10 @@ print r_{{ corner }}_{{ step }}_{{ loop.index0 }}
 {% endfor %}
 {% endfor %}
 
+* one head at the model's tnom, before its coefficient
+let h_{{ corner }} = @{{ head }}[resistance]
+print h_{{ corner }}
+
 * capacitance from the AC current at {{ frequency }} Hz
 option temp={{ temperatures[0] }}
 ac lin 1 {{ frequency }} {{ frequency }}
