@@ -192,6 +192,15 @@ def test_record_names_the_file_and_holds_the_kit_coefficients(built):
             (-4.3e-4, -1.3e-5, 25), rel=1e-12, abs=0)
 
 
+# The kit's head is 188.2 / (weff - 0.0672 (0.69 - w) + 1.41) ohm, with
+# weff = w - 0.056 um at tt, times 1.125 at high and 0.875 at low.
+@pytest.mark.parametrize("corner, scale", [("typical", 1.0), ("high", 1.125), ("low", 0.875)])
+def test_head_matches_a_hand_calculation(built, corner, scale):
+    width = 0.35
+    head = 188.2 / (width - 0.056 - 0.0672 * (0.69 - width) + 1.41) * scale
+    assert built.head(corner) == pytest.approx(head, rel=1e-6, abs=0)
+
+
 def test_unknown_part_fails(built):
     with pytest.raises(passives.PassivesError, match="unknown part 'contact'"):
         built.coefficients("contact")
