@@ -242,11 +242,11 @@ def test_kit_resistor_stays_flat_in_ngspice(built, tmp_path):
             f"to {temperature} C, so it applies the body's coefficient itself; the hand "
             f"scaling of passives and the sizer must then be dropped")
         assert built.simulated(50.0, "typical", temperature) == pytest.approx(
-            measured, rel=1e-4, abs=0), temperature
+            measured, rel=1e-5, abs=0), temperature
 
         # the scaled length gives in ngspice what the kit declares for 50 um
         declared = built.declared(50.0, "typical", temperature)
-        assert found[f"r_{step}_{step + 1}"][0] == pytest.approx(declared, rel=1e-3, abs=0)
+        assert found[f"r_{step}_{step + 1}"][0] == pytest.approx(declared, rel=1e-5, abs=0)
     assert built.declared(50.0, "typical", 85) / built.simulated(50.0, "typical", 85) < 0.87
     assert built.declared(50.0, "typical", -40) / built.simulated(50.0, "typical", -40) > 1.16
 
