@@ -141,9 +141,18 @@ where R marks ordinary operation, L limits and mode changes, and B budgets.
      - Supply current is budgeted at fast_hot, and settling is checked at
        every corner. The drawn bias gives 0.276 uA per reference branch at
        tt, and the OTA with its bias draws 4.70 uA at tt and 6.78 uA at
-       fast_hot.
-     - OTA current measured in the schematic. supply_current and settling
-       not yet built.
+       fast_hot. The kit declares a coefficient for the body of
+       res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C),
+       which ngspice drops, so the passives record reads it from the kit
+       and the sizer applies it by hand beside the ngspice figures. With
+       it the drawn bias moves by R/R(T), 1.166 times at fast_hot and
+       0.835 at slow_cold, and the sizer's model gives 8.96 uA for the
+       block at fast_hot (7.75 uA without) and 5394 ns of settling at
+       slow_cold (4702 ns without).
+     - OTA current measured in the schematic. The coefficient is built in
+       the passives record and the sizer, tests/test_passives.py and
+       tests/test_sizing.py. Benches do not yet scale the resistor
+       lengths, and supply_current and settling are not yet built.
    * - B4
      - 80 runs with about 3500 us of transient would take 65 minutes on 2
        cores.

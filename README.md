@@ -95,6 +95,26 @@ Between grid lengths, the kit's bins bend the curves, so lookups are less exact 
 
 After the tables, `make tables` writes `build/tables/mismatch.json`, the Pelgrom coefficients at tt and 27 C from a fixed-seed ngspice Monte Carlo of 500 pairs at each of W/L 10/1, 20/5 and 40/20 um, all at 0.1 uA per square. It gives A_VGS of 4.86 mV um for nfet_01v8 and 8.04 mV um for pfet_01v8, and 11.2 and 14.4 % um for the current ratio, within 7% of gm/ID times A_VGS. In `build/tables/passives.json`, sky130_fd_pr__res_xhigh_po_0p35 at typical is 7.38 kohm per um of length plus -213 ohm of ends and moves by less than 0.03% from -40 to 85 C, because ngspice applies no temperature coefficient to its body, and sky130_fd_pr__cap_mim_m3_1 is 2.00 fF/um2 plus 0.151 fF/um of perimeter (`python -m swegm tables`, 2026-12-25).
 
+The kit declares temperature coefficients for the body and the two heads of sky130_fd_pr__res_xhigh_po in its combined resistor models, as given in the table below. tc1 of the body depends on the sheet resistance rs of the res corner, and the record keeps the kit's expression beside its value at each corner.
+
+| Part | Model | tc1 (1/K) | tc2 (1/K2) | tnom |
+|---|---|---|---|---|
+| Body | resbody | -1.47e-3 - 5e-7 rs, so -2.47e-3 at typical (rs 2000 ohm), -2.62e-3 at high and -2.32e-3 at low | 2.7e-6 | 25 C |
+| Each head | reshead | -4.3e-4 | -1.3e-5 | 25 C |
+
+ngspice applies the coefficients to the heads, which are plain resistors of 111.9 ohm each at typical, and drops them on the body, because the body is a resistance expression of its own node voltages. The kit's issue tracker has this open. A 50 um res_xhigh_po_0p35 therefore measures 368.58 kohm at -40, 27 and 85 C, where the declared coefficients give 431.9 kohm at -40 C (17% more) and 317.6 kohm at 85 C (14% less). `make tables` reads tc1, tc2 and tnom of both parts from the kit's model file when it builds `build/tables/passives.json`, evaluates them with the rs of each corner and records the file it read, and the ngspice run of the same build gives the head's resistance. The passives helpers give R(T) = R(tnom)(1 + tc1 dT + tc2 dT^2) for the body and the heads, and the length of res_xhigh_po_0p35 that gives that resistance in ngspice, so a bench applies the coefficient by drawing that length (43.08 um at 85 C and 58.59 um at -40 C for 50 um at typical). Against ngspice on a plain resistor with the same coefficients at -40, 27 and 85 C, R(T) agrees to the 10 digits ngspice prints, and the scaled lengths give the declared resistance within 0.00003% (tests/test_passives.py, 2026-12-25). The same tests fail once ngspice moves res_xhigh_po_0p35 by 0.1% from 27 C, so that a later ngspice which applies the coefficient is noticed.
+
+The sizer computes every figure both as ngspice simulates the resistors and with each res_xhigh_po scaled by its declared R(T) over the resistance ngspice gives at that temperature. The budgets judge the first set. The second is written to `sizes.toml` as the tables `expected.NAME_tc` and the resistors' `kohm_tc`, `python -m swegm size` prints both, and a budget that is missed only with the coefficient is listed under `unmet_with_coefficient` in the `[sizer]` table. The bias of the drawn sh_ota is a constant-gm cell, whose current goes as T/R in weak inversion, so the coefficient moves it by R/R(T) (1.149 at fast_hot, 0.846 at slow_cold) and not by its square. The table below gives the drawn sh_ota's figures from `python -m swegm size --ota design/sh_ota/drawn.toml` (2026-12-25).
+
+| Figure | Corner | As ngspice simulates | With the coefficient |
+|---|---|---|---|
+| Beta-multiplier branch current | fast_hot | 0.383 uA | 0.446 uA (1.166 times) |
+| Beta-multiplier branch current | slow_cold | 0.189 uA | 0.158 uA (0.835 times) |
+| Supply current of the block | fast_hot | 7.75 uA | 8.96 uA |
+| Hold-loop crossing | slow_cold | 395 kHz | 339 kHz |
+| Settling of a 0.5 V step to 1 mV | slow_cold | 4702 ns | 5394 ns |
+| DC gain at vout 1.4 V | slow_hot | 65.6 dB | 64.0 dB, below the 64.7 dB budget only with the coefficient |
+
 ## 7 Sizer
 
 `python -m swegm size` sizes sh_ota and the switches and capacitors of one bank, and `--ota FILE` takes the OTA's sizes from FILE and sizes only the bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written. The same holds for an unknown key at any depth of either file, two corners or rows of one name, and a tracking window that the source resistance alone cannot meet. The line names the file, the key and the corner or row that holds it, before any point is sized.
