@@ -1711,7 +1711,10 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
                           for corner, figures in figures_by_corner.items()}, sense)
         values.update({"unit": unit, "about": f"{about}, with the kit's resistor coefficient"})
         budget_name = budgets.get(name)
-        if budget_name in checks:
+        if name.startswith("gain_db_") and budget_name:
+            values["budget"] = budget.limits["gain_db"]
+            values["met"] = values["worst"] >= values["budget"]
+        elif budget_name in checks:
             values["budget"] = checks[budget_name][2](budget)
             values["met"] = budget_name not in declared_names
         _table(lines, f"expected.{name}{COEFFICIENT_SUFFIX}", values)
