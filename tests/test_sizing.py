@@ -605,6 +605,9 @@ def test_command_prints_both_figures(tmp_path, capsys):
     written = tomllib.loads(output.read_text())
     for name in sizing.COEFFICIENT_FIGURES:
         assert {"tt", "worst", "corner"} <= set(written["expected"][name + "_tc"])
+    for name in ("gain_db_0v4", "gain_db_1v4"):
+        table = written["expected"][name + "_tc"]
+        assert table["met"] == (table["worst"] >= table["budget"]), name
 
 
 # ----------------------------------------------------------------------------
