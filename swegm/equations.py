@@ -55,6 +55,12 @@ def thermal_energy(temperature):
 # ----------------------------------------------------------------------------
 
 def gain_error(gain, cin, ch):
+    """Relative error (Cin/CH + 1)/Av of a sample held by an OTA of gain Av.
+
+    In the two banks inn and inp keep the previous hold's charge across the
+    swap, so the sizer passes Cx, the capacitance on x apart from the OTA's
+    own gate, as Cin. Cin/CH + 1 is then the two-bank factor F = 1 + Cx/CH.
+    """
     _positive(gain=gain, ch=ch)
     _not_negative(cin=cin)
     return (cin / ch + 1) / gain
@@ -80,6 +86,106 @@ def output_offset(offset, cin, ch):
     return offset * (1 + cin / ch)
 
 
+def _profile(outputs, values, name):
+    _number(**{f"{name} {index}": value for index, value in enumerate(values)})
+    _number(**{f"output {index}": value for index, value in enumerate(outputs)})
+    if len(outputs) != len(values) or len(outputs) < 2:
+        raise EquationError(f"{len(outputs)} outputs and {len(values)} {name}s, "
+                            f"two or more of each expected")
+    if any(later <= earlier for earlier, later in zip(outputs, outputs[1:])):
+        raise EquationError(f"outputs {list(outputs)!r} do not rise")
+
+
+def _integral(start, stop, outputs, values):
+    """Integral from start to stop of a curve linear between the outputs given."""
+    _number(start=start, stop=stop)
+    for bound in (start, stop):
+        if not outputs[0] <= bound <= outputs[-1]:
+            raise EquationError(f"{bound:g} V lies outside the outputs given, "
+                                f"{outputs[0]:g} to {outputs[-1]:g} V")
+
+    def at(point):
+        for index in range(len(outputs) - 1):
+            low, high = outputs[index], outputs[index + 1]
+            if point <= high or index == len(outputs) - 2:
+                share = (point - low) / (high - low)
+                return values[index] + share * (values[index + 1] - values[index])
+
+    low, high = min(start, stop), max(start, stop)
+    points = [low] + [output for output in outputs if low < output < high] + [high]
+    total = sum((later - earlier) * (at(earlier) + at(later)) / 2
+                for earlier, later in zip(points, points[1:]))
+    return total if stop >= start else -total
+
+
+def input_difference(level, balance, outputs, gains):
+    """delta(V), the OTA's input difference at output level V, in V.
+
+    It is the integral of dv/Av(v) from the balance point, the output at
+    which the OTA's halves carry equal currents with both inputs at one
+    level, with 1/Av linear in v between the outputs given.
+    """
+    _profile(outputs, gains, "gain")
+    _positive(**{f"gain {index}": gain for index, gain in enumerate(gains)})
+    return _integral(balance, level, outputs, [1 / gain for gain in gains])
+
+
+def held_error(level, balance, outputs, gains, cin, ch):
+    """Error at vout of a sample held at level V, (Cin/CH + 1) delta(V), in V.
+
+    The gain error is summed over the output from the balance point, so a
+    gain that changes with the output counts where it applies. With one
+    gain throughout it is (V - Vbalance)(Cin/CH + 1)/Av.
+    """
+    _profile(outputs, gains, "gain")
+    errors = [gain_error(gain, cin, ch) for gain in gains]
+    return _integral(balance, level, outputs, errors)
+
+
+def step_error(level, before, balance, outputs, gains, cx, cgg, ch):
+    """Gain error at vout of a hold at level V after a hold at before, in V.
+
+    F delta(V) + (Cgg/CH)(delta(V) - delta(Vbefore)), with F = 1 + Cx/CH.
+    The gate capacitance Cgg of each pair device keeps the previous hold's
+    input difference across the swap, so the change of delta between the
+    two holds reaches vout as well. The held sample falls short of the
+    input by this much (vin - vout).
+    """
+    _not_negative(cgg=cgg)
+    _positive(ch=ch)
+    change = (input_difference(level, balance, outputs, gains)
+              - input_difference(before, balance, outputs, gains))
+    return held_error(level, balance, outputs, gains, cx, ch) + cgg / ch * change
+
+
+def input_capacitance(cgs, cgg, wiring):
+    """Cin seen from x: half the pair's Cgs, its Cgd and Cgb, and the wiring."""
+    _not_negative(cgs=cgs, wiring=wiring)
+    _positive(cgg=cgg)
+    if cgs > cgg:
+        raise EquationError(f"Cgs of {cgs!r} exceeds Cgg of {cgg!r}")
+    return cgs / 2 + cgg - cgs + wiring
+
+
+def input_levels(low, middle, high):
+    """The input range's ends and its middle, in rising order."""
+    _number(low=low, middle=middle, high=high)
+    if not low < middle < high:
+        raise EquationError(f"input levels {low!r}, {middle!r} and {high!r} do not rise")
+    return low, middle, high
+
+
+def hold_levels(low, middle, high):
+    """Input levels of the hold bench, one a period.
+
+    Each bank steps across the whole range up and down, and the two banks
+    together hold five levels, the last two halfway to the middle.
+    """
+    low, middle, high = input_levels(low, middle, high)
+    return (middle, middle, low, low, high, high, low, low,
+            (low + middle) / 2, (middle + high) / 2)
+
+
 def half_lsb(reference, bits):
     _positive(reference=reference, bits=bits)
     return reference / 2 ** (bits + 1)
@@ -100,6 +206,20 @@ def tau_track(rs, ron1, ron_eq, ron1_prime, ch, ch_prime):
     _positive(ch=ch, ch_prime=ch_prime)
     _not_negative(rs=rs, ron1=ron1, ron_eq=ron_eq, ron1_prime=ron1_prime)
     return (rs + ron1 + ron_eq + ron1_prime) * ch * ch_prime / (ch + ch_prime)
+
+
+def tracking_window(ticks, clock):
+    """Time a bank tracks, in s, for a number of ticks of a clock in Hz."""
+    _positive(ticks=ticks, clock=clock)
+    return ticks / clock
+
+
+def time_constants(step, accuracy):
+    """Time constants that a step needs to settle within accuracy."""
+    _positive(step=step, accuracy=accuracy)
+    if accuracy >= step:
+        raise EquationError(f"accuracy {accuracy!r} is not below the step {step!r}")
+    return math.log(step / accuracy)
 
 
 def tau_amp(gm, cl, cin, cf):
@@ -215,10 +335,17 @@ def folding_pole(gm_cascode, gmb_cascode, capacitance):
     return (gm_cascode + gmb_cascode) / (2 * math.pi * capacitance)
 
 
-def mirror_doublet(gm_mirror, capacitance):
-    """Zero and pole in Hz of the mirror path, which carries half the signal."""
+def mirror_doublet(gm_mirror, capacitance, inner=None):
+    """Zero and pole in Hz of the mirror path, which carries half the signal.
+
+    The pole is that of the mirror's gate node, in series with the pole of
+    a cascoded mirror's inner node when one is given in Hz.
+    """
     _positive(gm_mirror=gm_mirror, capacitance=capacitance)
     pole = gm_mirror / (2 * math.pi * capacitance)
+    if inner is not None:
+        _positive(inner=inner)
+        pole = 1 / (1 / pole + 1 / inner)
     return 2 * pole, pole
 
 

@@ -44,6 +44,14 @@ SWITCH_CHORD = 0.05          # VDS of the Ron chord, the first point of the tabl
 SWITCH_POLE_RATIO = 10.0     # S3 and S4 poles above the crossing
 SWITCH_CROSSING = 1e6        # crossing the S3 and S4 poles are placed against
 TRACK_SHARES = {"s1": 0.4, "seq": 0.4, "s1_prime": 0.2}
+GAIN_OUTPUTS = (0.4, 0.9, 1.4)   # vout of the ota bench's gain figures
+
+# Outputs at which the gain is looked up for the input difference, evenly
+# over the input range. The gain falls steeply in the last 100 mV below
+# 1.4 V and above 0.4 V, and 1/Av taken linear between 21 points stays
+# within 1.3% of a 5 mV grid at every level and corner for sh_ota as drawn
+# (11 points: 4.5%, 5 points: 20%).
+GAIN_POINTS = 21
 
 # Search space, ordered from least current up. Offset splits are shares of
 # the variance for the pair, the folding sources and the mirror.
@@ -59,11 +67,14 @@ CASCODES = ((1.0, 15.0), (2.0, 22.0))   # length and gm/ID of both cascodes
 # Figures with their sense: "max" where a larger value is worse
 FIGURES = {
     "offset_sigma_mv":    ("max", "mV", "input-referred offset sigma"),
-    "hold_error_mv":      ("max", "mV", "hold error at vout, mean + 3 sigma, pedestal as budgeted"),
+    "hold_error_mv":      ("max", "mV", "worst step's gain error, 3 sigma offset times F, "
+                                        "pedestal and residue as budgeted"),
+    "offset_3sigma_mv":   ("max", "mV", "input-referred offset at vout, 3 sigma times F"),
     "gain_db_0v4":        ("min", "dB", "DC gain at vout 0.4 V"),
     "gain_db_0v9":        ("min", "dB", "DC gain at vout 0.9 V"),
     "gain_db_1v4":        ("min", "dB", "DC gain at vout 1.4 V"),
-    "gain_error_mv":      ("max", "mV", "gain error at vout, input extremes"),
+    "gain_error_mv":      ("max", "mV", "worst step of the hold bench, "
+                                        "F delta(V) + (Cgg/CH)(delta(V) - delta(Vprev))"),
     "slew_current_ua":    ("min", "uA", "min(I_tail, 2 I_fold - I_tail)"),
     "slew_rate_v_us":     ("min", "V/us", "slew current into the hold load"),
     "slewing_share":      ("max", "", "share of the settling window spent slewing"),
@@ -863,11 +874,14 @@ def _db(gain):
 
 def corner_figures(models, corner, design, budget):
     conditions = budget.conditions
-    op = operating_point(models, corner, design)
+    outputs = _outputs(conditions)
+    op = operating_point(models, corner, design, outputs)
     points = op["points"]
     pair, fold, mirror = points["pair"], points["fold"], points["mirror"]
     cascode, mirror_cascode = points["cascode"], points["mirror_cascode"]
     devices = design.devices
+    ch = design.ch
+    cx = conditions["x_parasitic_pf"] * 1e-12
     figures = {}
 
     # offset
@@ -884,19 +898,27 @@ def corner_figures(models, corner, design, budget):
     figures["offset_sigma_mv"] = offset * 1e3
 
     # gain
-    gains = {vout: _gain(op, vout) for vout in (0.4, 0.9, 1.4)}
+    gains = {vout: _gain(op, vout) for vout in GAIN_OUTPUTS}
     for vout, gain in gains.items():
         figures[f"gain_db_{str(vout).replace('.', 'v')}"] = _db(gain)
-    factor = conditions["offset_factor"]
-    swing = max(conditions["input_high_v"] - conditions["input_middle_v"],
-                conditions["input_middle_v"] - conditions["input_low_v"])
-    least = min(gains[0.4], gains[1.4])
-    figures["gain_error_mv"] = swing * factor / least * 1e3 if least > 0 else math.inf
+
+    # gain error over the hold bench's steps
+    profile = [_gain(op, vout) for vout in outputs]
+    balance = op["nodes"]["o1"]
+    sequence = equations.hold_levels(*_levels(conditions))
+    steps = step_errors(sequence, balance, outputs, profile, cx, pair["cgg"], ch)
+    before, level, error = worst_step(steps)
+    figures["gain_error_mv"] = abs(error) * 1e3
+    figures["gain_error_step_v"] = [before, level]
+    figures["step_errors_uv"] = [step[2] * 1e6 for step in steps]
+    figures["balance_v"] = balance
+    figures["input_difference_uv"] = {
+        level: (equations.input_difference(level, balance, outputs, profile) * 1e6
+                if math.isfinite(error) else math.inf) for level in sorted(set(sequence))}
 
     # hold loop capacitances
-    ch = design.ch
     switch_x = switch_capacitance(models, corner, design.switches["s4"], design.reset_level)
-    cin = (pair["cgs"] / 2 + pair["cgg"] - pair["cgs"] + conditions["x_parasitic_pf"] * 1e-12)
+    cin = equations.input_capacitance(pair["cgs"], pair["cgg"], cx)
     beta = equations.feedback_factor(ch, cin)
     output = (conditions["load_pf"] + conditions["a_parasitic_pf"]) * 1e-12
     output += points["cascode"]["cdd"] + points["mirror_cascode"]["cdd"]
@@ -908,13 +930,13 @@ def corner_figures(models, corner, design, budget):
     fold_pole = equations.folding_pole(cascode["gm"], cascode["gmb"], fold_capacitance)
     o1_capacitance = 2 * mirror["cgg"] + cascode["cdd"] + mirror_cascode["cdd"]
     m_capacitance = mirror["cdd"] + mirror_cascode["css"]
-    o1_pole = mirror["gm"] / (2 * math.pi * o1_capacitance)
     m_pole = equations.folding_pole(mirror_cascode["gm"], mirror_cascode["gmb"], m_capacitance)
-    mirror_pole = 1 / (1 / o1_pole + 1 / m_pole)
-    levels = [conditions["input_low_v"], conditions["input_middle_v"], conditions["input_high_v"]]
+    doublet = equations.mirror_doublet(mirror["gm"], o1_capacitance, m_pole)
+    mirror_pole = doublet[1]
+    levels = _levels(conditions)
     r3 = max(switch_resistance(models, corner, design.switches["s3"], level) for level in levels)
     r4 = switch_resistance(models, corner, design.switches["s4"], design.reset_level)
-    gate = pair["cgs"] / 2 + pair["cgg"] - pair["cgs"] + switch_x
+    gate = equations.input_capacitance(pair["cgs"], pair["cgg"], switch_x)
     poles = [fold_pole]
     s4_pole = s3_pole = math.inf
     if r4 > 0:
@@ -923,7 +945,7 @@ def corner_figures(models, corner, design, budget):
     if r3 > 0:
         s3_pole = 1 / (2 * math.pi * r3 * (ch * cin / (ch + cin)))
         poles.append(s3_pole)
-    doublets = [(2 * mirror_pole, mirror_pole)]
+    doublets = [doublet]
     margin, crossing = equations.phase_margin(gains[0.9], pair["gm"], beta, load, poles, doublets)
     figures["phase_margin_deg"] = margin
     figures["crossing_khz"] = crossing / 1e3
@@ -966,8 +988,7 @@ def corner_figures(models, corner, design, budget):
     tau_track = equations.tau_track(conditions["source_ohm"], r1, req, r1_prime, ch, ch)
     figures["tau_track_ns"] = tau_track * 1e9
     figures["tau_sample_ns"] = equations.tau_sample(r1, pair["gm"], ch) * 1e9
-    ratio = conditions["hold_step_v"] / (conditions["track_accuracy_mv"] * 1e-3)
-    figures["track_time_ns"] = tau_track * math.log(ratio) * 1e9
+    figures["track_time_ns"] = tau_track * _track_count(conditions) * 1e9
     figures["switch_kohm"] = {"s1": r1 / 1e3, "seq": req / 1e3, "s1_prime": r1_prime / 1e3,
                               "s3": r3 / 1e3, "s4": r4 / 1e3}
 
@@ -982,15 +1003,68 @@ def corner_figures(models, corner, design, budget):
     figures["fold_ua"] = op["fold"] * 1e6
 
     # hold error at vout
+    # The offset term is the random part alone. The systematic input
+    # difference, which is also the mean of an offset Monte Carlo, is the
+    # gain error's delta and is counted there once.
     hold = budget.hold
-    figures["hold_error_mv"] = (3 * factor * figures["offset_sigma_mv"] + figures["gain_error_mv"]
-                                + hold["pedestal_mv"] + figures["residue_mv"])
+    figures["offset_factor"] = equations.output_offset(1.0, cx, ch)
+    figures["offset_3sigma_mv"] = equations.output_offset(3 * offset, cx, ch) * 1e3
+    figures["hold_error_mv"] = (figures["gain_error_mv"] + figures["offset_3sigma_mv"]
+                                + hold["pedestal_mv"] + hold["residue_mv"])
 
     figures["cin_pf"] = cin * 1e12
     figures["beta"] = beta
     figures["load_pf"] = load * 1e12
     figures["operating"] = op
     return figures
+
+
+def _levels(conditions):
+    return equations.input_levels(conditions["input_low_v"], conditions["input_middle_v"],
+                                  conditions["input_high_v"])
+
+
+def _outputs(conditions):
+    """Outputs for the gain profile, evenly over the input range and the ota bench's."""
+    low, _, high = _levels(conditions)
+    grid = {round(low + (high - low) * index / (GAIN_POINTS - 1), 6)
+            for index in range(GAIN_POINTS)}
+    return tuple(sorted(grid | set(GAIN_OUTPUTS)))
+
+
+def _window(conditions):
+    return equations.tracking_window(conditions["tracking_ticks"], conditions["clock_mhz"] * 1e6)
+
+
+def _track_count(conditions):
+    return equations.time_constants(conditions["hold_step_v"],
+                                    conditions["track_accuracy_mv"] * 1e-3)
+
+
+def step_errors(levels, balance, outputs, gains, cx, cgg, ch):
+    """Gain error at vout of every step of a level sequence, as (before, level, error in V).
+
+    A gain of zero, where an output device leaves the tables, or a balance
+    point outside the outputs makes every error unbounded.
+    """
+    steps = list(zip(levels, levels[1:]))
+    if not steps:
+        raise SizingError("a level sequence needs two levels or more")
+    if min(gains) <= 0 or not outputs[0] <= balance <= outputs[-1]:
+        return [(before, level, math.inf) for before, level in steps]
+    return [(before, level, equations.step_error(level, before, balance, outputs, gains, cx,
+                                                 cgg, ch))
+            for before, level in steps]
+
+
+def worst_step(steps):
+    """The step of greatest error, either sign; the first one on a tie."""
+    if not steps:
+        raise SizingError("no step to pick a worst one from")
+    for before, level, error in steps:
+        if not isinstance(error, (int, float)) or math.isnan(error):
+            raise SizingError(f"step {before:g} to {level:g} V has no error: {error!r}")
+    return max(steps, key=lambda step: abs(step[2]))
 
 
 def _residue(step, slew, load, gm, beta, crossing, margin, held, doublets):
@@ -1038,8 +1112,8 @@ def area(design, budget):
 
 
 CHECKS = (
-    ("hold_error.offset_3sigma_mv", lambda figures, budget: 3 * budget.conditions["offset_factor"]
-     * figures["offset_sigma_mv"], "max", lambda budget: budget.hold["offset_3sigma_mv"]),
+    ("hold_error.offset_3sigma_mv", lambda figures, budget: figures["offset_3sigma_mv"], "max",
+     lambda budget: budget.hold["offset_3sigma_mv"]),
     ("hold_error.gain_error_mv", lambda figures, budget: figures["gain_error_mv"], "max",
      lambda budget: budget.hold["gain_error_mv"]),
     ("hold_error.residue_mv", lambda figures, budget: figures["residue_mv"], "max",
@@ -1079,7 +1153,7 @@ def misses(design, figures_by_corner, budget):
             found.append(("slewing_share", slewing, share, equations.SLEWING_SHARE))
     tracking = budget.tracking_corner
     if tracking in figures_by_corner:
-        window = budget.conditions["tracking_ticks"] / (budget.conditions["clock_mhz"] * 1e6)
+        window = _window(budget.conditions)
         value = figures_by_corner[tracking]["track_time_ns"]
         if value > window * 1e9:
             found.append(("tracking_ticks", tracking, value, window * 1e9))
@@ -1245,14 +1319,12 @@ def size_switches(models, budget, ch, reset_level, crossing_guess):
     """Switches of one bank, fingers in the tables' bin, L = 0.15 um."""
     conditions = budget.conditions
     tracking = models.corners[budget.tracking_corner]
-    ratio = conditions["hold_step_v"] / (conditions["track_accuracy_mv"] * 1e-3)
-    window = conditions["tracking_ticks"] / (conditions["clock_mhz"] * 1e6)
     series = ch / 2
-    allowed = window / math.log(ratio) / series - conditions["source_ohm"]
+    allowed = _window(conditions) / _track_count(conditions) / series - conditions["source_ohm"]
     if allowed <= 0:
         raise BudgetError("tracking_ticks", "budget tracking_ticks is not met: the source "
                                             "resistance alone is too slow")
-    levels = [conditions["input_low_v"], conditions["input_middle_v"], conditions["input_high_v"]]
+    levels = _levels(conditions)
 
     def unit(kinds, boost=False):
         parts = {kind: Device(f"{kind}fet_01v8", tables.FINGER_WIDTH, SWITCH_LENGTH)
@@ -1630,7 +1702,8 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
                "phase_margin_deg": "phase_margin_deg", "noise_uv": "noise_uv",
                "supply_current_ua": "supply_current_ua", "gain_error_mv":
                "hold_error.gain_error_mv", "residue_mv": "hold_error.residue_mv",
-               "hold_error_mv": "hold_error.total_mv"}
+               "hold_error_mv": "hold_error.total_mv",
+               "offset_3sigma_mv": "hold_error.offset_3sigma_mv"}
     for name, (sense, unit, about) in FIGURES.items():
         values = _spread({corner: figures[name] for corner, figures in figures_by_corner.items()},
                          sense)
@@ -1652,6 +1725,30 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
         "gates_um2": gates, "gates_budget_um2": budget.limits["ota_gate_area_um2"],
         "capacitors_um2": capacitors,
         "capacitors_budget_um2": budget.limits["capacitor_area_um2"]})
+
+    # hold error, every term at the corner of the worst total
+    _ruled(lines, "Hold error")
+    corner, total = worst({corner: figures["hold_error_mv"]
+                           for corner, figures in figures_by_corner.items()}, "max")
+    terms = figures_by_corner[corner]
+    _table(lines, "hold_error", {
+        "corner": corner, "gain_error_mv": terms["gain_error_mv"],
+        "gain_error_step_v": terms["gain_error_step_v"],
+        "offset_3sigma_mv": terms["offset_3sigma_mv"], "offset_factor": terms["offset_factor"],
+        "pedestal_mv": budget.hold["pedestal_mv"], "residue_mv": budget.hold["residue_mv"],
+        "total_mv": total, "budget_mv": budget.hold["total_mv"],
+        "met": "hold_error.total_mv" not in names})
+    _table(lines, "hold_error.balance_v", {corner: figures["balance_v"]
+                                           for corner, figures in figures_by_corner.items()})
+    differences = {"levels_v": list(terms["input_difference_uv"])}
+    differences.update({corner: list(figures["input_difference_uv"].values())
+                        for corner, figures in figures_by_corner.items()})
+    _table(lines, "hold_error.input_difference_uv", differences)
+    sequence = equations.hold_levels(*_levels(conditions))
+    errors = {"steps_v": [list(step) for step in zip(sequence, sequence[1:])]}
+    errors.update({corner: figures["step_errors_uv"]
+                   for corner, figures in figures_by_corner.items()})
+    _table(lines, "hold_error.step_error_uv", errors)
     return "\n".join(lines).rstrip() + "\n"
 
 

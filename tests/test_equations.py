@@ -48,6 +48,86 @@ def test_gain_for_precision_with_cin_equal_to_ch():
     assert equations.gain_for_precision(1e-3, 1e-12, 1e-12) == near(2000)
 
 
+# Design review of the sample-and-hold plan, section 6 (F1): CH 4 pF, Cx
+# 0.3 pF, Cgg 1.5 pF and Av 1710 after a 1 V step, with the balance point
+# then taken at 0.9 V. 1.075 x 0.5 V / 1710 = 0.3143 mV, and 0.375 x 1 V /
+# 1710 = 0.2193 mV more.
+def test_step_error_of_the_review_case():
+    review = dict(balance=0.9, outputs=(0.4, 1.4), gains=(1710, 1710), cx=0.3e-12, ch=4e-12)
+    old = equations.step_error(1.4, 0.4, cgg=0, **review)
+    assert old == near(1.075 * 0.5 / 1710)
+    assert old == pytest.approx(0.314e-3, abs=0.5e-6)
+    assert equations.step_error(1.4, 0.4, cgg=1.5e-12, **review) == pytest.approx(0.534e-3,
+                                                                                 abs=0.5e-6)
+
+
+@pytest.mark.parametrize("level", [1.4, 0.4], ids=["above", "below"])
+def test_held_error_with_one_gain(level):
+    # (V - Vbalance) F / Av with F = 1 + 0.3 / 3 = 1.1 and Av 1000
+    profile = dict(balance=0.6, outputs=(0.4, 0.9, 1.4), gains=(1000, 1000, 1000))
+    assert equations.input_difference(level, **profile) == near((level - 0.6) / 1000)
+    assert equations.held_error(level, cin=0.3e-12, ch=3e-12, **profile) \
+        == near((level - 0.6) * 1.1 / 1000)
+
+
+def test_input_difference_of_a_falling_gain():
+    # 1/Av is 0.2 mV/V up to 0.9 V and rises linearly to 1 mV/V at 1.4 V.
+    # From 0.6 V: 0.3 x 0.2 = 60 uV to 0.9 V, then 0.5 x (0.2 + 1) / 2 = 300 uV
+    # to 1.4 V, or 0.25 x (0.2 + 0.6) / 2 = 100 uV to 1.15 V.
+    profile = dict(balance=0.6, outputs=(0.4, 0.9, 1.4), gains=(5000, 5000, 1000))
+    assert equations.input_difference(1.4, **profile) == near(360e-6)
+    assert equations.input_difference(1.15, **profile) == near(160e-6)
+    assert equations.input_difference(0.4, **profile) == near(-40e-6)
+    assert equations.input_difference(0.6, **profile) == 0
+
+
+@pytest.mark.parametrize("before, level, expected", [
+    (0.4, 1.4, 1.1 * 0.8e-3 + 6.4 / 3 * 1.0e-3),
+    (1.4, 0.4, -1.1 * 0.2e-3 - 6.4 / 3 * 1.0e-3),
+    (0.9, 0.9, 1.1 * 0.3e-3),
+], ids=["up", "down", "still"])
+def test_step_error_keeps_the_previous_difference(before, level, expected):
+    # F delta(V) + (Cgg/CH)(delta(V) - delta(Vbefore)), delta(V) = (V - 0.6 V) / 1000
+    profile = dict(balance=0.6, outputs=(0.4, 1.4), gains=(1000, 1000))
+    found = equations.step_error(level, before, cx=0.3e-12, cgg=6.4e-12, ch=3e-12, **profile)
+    assert found == near(expected)
+
+
+@pytest.mark.parametrize("outputs, gains, level", [
+    ((0.4, 1.4), (1000, 1000), 1.5),
+    ((0.4, 1.4), (1000, 1000), 0.3),
+    ((1.4, 0.4), (1000, 1000), 0.9),
+    ((0.4, 0.9, 1.4), (1000, 1000), 0.9),
+    ((0.4, 1.4), (1000, 0), 0.9),
+    ((0.4,), (1000,), 0.4),
+], ids=["above", "below", "falling", "short", "no gain", "one point"])
+def test_input_difference_refuses_a_bad_profile(outputs, gains, level):
+    with pytest.raises(equations.EquationError):
+        equations.input_difference(level, 0.6, outputs, gains)
+
+
+def test_hold_levels_of_the_bench():
+    # Each bank steps by +1 V and -1 V, and the two hold all five levels.
+    sequence = equations.hold_levels(0.4, 0.9, 1.4)
+    assert sequence == pytest.approx((0.9, 0.9, 0.4, 0.4, 1.4, 1.4, 0.4, 0.4, 0.65, 1.15),
+                                     abs=1e-12)
+    assert sorted(set(sequence[0::2])) == pytest.approx([0.4, 0.65, 0.9, 1.4], abs=1e-12)
+    assert sorted(set(sequence[1::2])) == pytest.approx([0.4, 0.9, 1.15, 1.4], abs=1e-12)
+
+
+@pytest.mark.parametrize("levels", [(0.9, 0.4, 1.4), (0.4, 1.4, 0.9), (0.4, 0.4, 1.4)])
+def test_input_levels_must_rise(levels):
+    with pytest.raises(equations.EquationError, match="do not rise"):
+        equations.input_levels(*levels)
+    with pytest.raises(equations.EquationError, match="do not rise"):
+        equations.hold_levels(*levels)
+
+
+def test_input_capacitance():
+    # 2 pF / 2 + (2.6 - 2) pF + 0.3 pF = 1.9 pF
+    assert equations.input_capacitance(2e-12, 2.6e-12, 0.3e-12) == near(1.9e-12)
+
+
 def test_feedback_factor():
     # 2 pF / (2 pF + 2 pF) = 0.5, and 4 / (4 + 1.8) = 0.6897
     assert equations.feedback_factor(2e-12, 2e-12) == near(0.5)
@@ -87,6 +167,14 @@ def test_tau_track_with_unequal_capacitors():
 
 
 # ECE 517, Lecture 16 (sample-and-hold), section "Speed Consideration, b) Amplification Mode"
+def test_tracking_window_and_time_constants():
+    # 27 ticks at 6.4 MHz = 4.21875 us, and 1 V to 0.1 mV takes ln(1e4) = 9.2103
+    assert equations.tracking_window(27, 6.4e6) == near(4.21875e-6)
+    assert equations.time_constants(1.0, 1e-4) == near(9.21034, rel=1e-6)
+    with pytest.raises(equations.EquationError, match="not below the step"):
+        equations.time_constants(1e-4, 1e-4)
+
+
 def test_tau_amp_with_equal_capacitors():
     # 3 x (1 pF)^2 / (10 uS x 1 pF) = 0.3 us
     assert equations.tau_amp(10e-6, 1e-12, 1e-12, 1e-12) == near(0.3e-6)
@@ -214,6 +302,13 @@ def test_mirror_doublet():
     zero, pole = equations.mirror_doublet(10e-6, 1e-12)
     assert pole == near(1.59155e6, rel=1e-5)
     assert zero == near(3.18310e6, rel=1e-5)
+
+
+def test_mirror_doublet_with_its_inner_node():
+    # An inner node at the gate node's 1.5915 MHz halves the pole to 0.7958 MHz.
+    zero, pole = equations.mirror_doublet(10e-6, 1e-12, 1.59155e6)
+    assert pole == near(0.795775e6, rel=1e-5)
+    assert zero == near(1.59155e6, rel=1e-5)
 
 
 @pytest.mark.parametrize("margin, zeta", [
@@ -403,6 +498,16 @@ GOOD = {
     "thermal_energy":        dict(temperature=27),
     "gain_error":            dict(gain=1250, cin=0.5e-12, ch=2e-12),
     "gain_for_precision":    dict(precision=1e-3, cin=0.5e-12, ch=2e-12),
+    "input_difference":      dict(level=1.4, balance=0.6, outputs=(0.4, 1.4), gains=(1000, 2000)),
+    "held_error":            dict(level=1.4, balance=0.6, outputs=(0.4, 1.4), gains=(1000, 2000),
+                                  cin=0.3e-12, ch=3e-12),
+    "step_error":            dict(level=1.4, before=0.4, balance=0.6, outputs=(0.4, 1.4),
+                                  gains=(1000, 2000), cx=0.3e-12, cgg=6.4e-12, ch=3e-12),
+    "input_capacitance":     dict(cgs=2e-12, cgg=2.6e-12, wiring=0.3e-12),
+    "input_levels":          dict(low=0.4, middle=0.9, high=1.4),
+    "hold_levels":           dict(low=0.4, middle=0.9, high=1.4),
+    "tracking_window":       dict(ticks=27, clock=6.4e6),
+    "time_constants":        dict(step=1.0, accuracy=1e-4),
     "feedback_factor":       dict(ch=4e-12, cin=1.8e-12),
     "output_offset":         dict(offset=1e-3, cin=0.3e-12, ch=4e-12),
     "half_lsb":              dict(reference=1.8, bits=10),
@@ -420,7 +525,7 @@ GOOD = {
     "loop_phase":            dict(frequency=1e3, gain=1000, gm=20e-6, load=2e-12),
     "phase_margin":          dict(gain=1000, gm=20e-6, beta=0.5, load=2e-12, poles=(1e6,)),
     "folding_pole":          dict(gm_cascode=5e-6, gmb_cascode=1e-6, capacitance=1e-12),
-    "mirror_doublet":        dict(gm_mirror=10e-6, capacitance=1e-12),
+    "mirror_doublet":        dict(gm_mirror=10e-6, capacitance=1e-12, inner=2e6),
     "damping":               dict(margin=60),
     "linear_settling_time":  dict(error=0.1, accuracy=1e-4, crossing=1e6, margin=60),
     "doublet_settling_time": dict(error=0.5, accuracy=1e-3, zero=200e3, pole=100e3, crossing=1e6),
@@ -451,6 +556,34 @@ BAD = [
     ("gain_for_precision",    "cin",            -0.5e-12),
     ("gain_for_precision",    "precision",      NAN),
     ("gain_for_precision",    "precision",      "0.1%"),
+    ("input_difference",      "level",          NAN),
+    ("input_difference",      "balance",        "0.6"),
+    ("input_difference",      "gains",          (1000, NAN)),
+    ("input_difference",      "gains",          (1000, -1000)),
+    ("input_difference",      "outputs",        (0.4, NAN)),
+    ("held_error",            "ch",             0),
+    ("held_error",            "cin",            -0.3e-12),
+    ("held_error",            "gains",          (1000, 0)),
+    ("held_error",            "balance",        2.0),
+    ("step_error",            "cgg",            -1e-12),
+    ("step_error",            "before",         NAN),
+    ("step_error",            "ch",             "3p"),
+    ("step_error",            "gains",          (1000,)),
+    ("input_capacitance",     "cgg",            0),
+    ("input_capacitance",     "cgs",            3e-12),
+    ("input_capacitance",     "wiring",         -0.3e-12),
+    ("input_capacitance",     "cgs",            NAN),
+    ("input_levels",          "middle",         1.5),
+    ("input_levels",          "low",            NAN),
+    ("input_levels",          "high",           "1.4"),
+    ("hold_levels",           "middle",         0.4),
+    ("hold_levels",           "high",           NAN),
+    ("tracking_window",       "ticks",          0),
+    ("tracking_window",       "clock",          NAN),
+    ("tracking_window",       "clock",          "6.4M"),
+    ("time_constants",        "accuracy",       0),
+    ("time_constants",        "accuracy",       2.0),
+    ("time_constants",        "step",           NAN),
     ("feedback_factor",       "ch",             0),
     ("feedback_factor",       "cin",            -1e-12),
     ("feedback_factor",       "cin",            NAN),
@@ -520,6 +653,8 @@ BAD = [
     ("mirror_doublet",        "capacitance",    -1e-12),
     ("mirror_doublet",        "gm_mirror",      NAN),
     ("mirror_doublet",        "gm_mirror",      "10u"),
+    ("mirror_doublet",        "inner",          0),
+    ("mirror_doublet",        "inner",          NAN),
     ("damping",               "margin",         0),
     ("damping",               "margin",         90),
     ("damping",               "margin",         NAN),

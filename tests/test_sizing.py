@@ -441,6 +441,101 @@ def test_unmet_budget_stops_the_sizer_without_writing(sized, tmp_path, capsys, m
 
 
 # ----------------------------------------------------------------------------
+# Gain error over the hold bench's steps
+# ----------------------------------------------------------------------------
+
+# delta(V) = (V - 0.6 V) / 1000, F = 1 + 0.3 / 3 = 1.1 and Cgg/CH = 6.4 / 3
+HAND = dict(balance=0.6, outputs=(0.4, 1.4), gains=[1000, 1000], cx=0.3e-12, cgg=6.4e-12,
+            ch=3e-12)
+HAND_STEPS_MV = [
+    (0.9, 0.9, 1.1 * 0.3),
+    (0.9, 0.4, 1.1 * -0.2 + 6.4 / 3 * -0.5),
+    (0.4, 0.4, 1.1 * -0.2),
+    (0.4, 1.4, 1.1 * 0.8 + 6.4 / 3 * 1.0),
+    (1.4, 1.4, 1.1 * 0.8),
+    (1.4, 0.4, 1.1 * -0.2 + 6.4 / 3 * -1.0),
+    (0.4, 0.4, 1.1 * -0.2),
+    (0.4, 0.65, 1.1 * 0.05 + 6.4 / 3 * 0.25),
+    (0.65, 1.15, 1.1 * 0.55 + 6.4 / 3 * 0.5),
+]
+
+
+def test_gain_error_of_the_hold_steps_by_hand():
+    steps = sizing.step_errors(sizing.equations.hold_levels(0.4, 0.9, 1.4), **HAND)
+    assert [step[:2] for step in steps] == [step[:2] for step in HAND_STEPS_MV]
+    for (before, level, error), (_, _, expected) in zip(steps, HAND_STEPS_MV):
+        assert error * 1e3 == pytest.approx(expected, rel=1e-9, abs=0), (before, level)
+    assert sizing.worst_step(steps) == steps[3]
+    assert steps[3][2] == pytest.approx(3.01333e-3, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_step_takes_the_largest_error_of_either_sign(order):
+    steps = [(0.9, 0.4, -2e-4), (0.4, 1.4, 3e-4), (1.4, 0.4, -3.5e-4)][::order]
+    assert sizing.worst_step(steps) == (1.4, 0.4, -3.5e-4)
+    assert sizing.worst_step(steps[:2] if order == 1 else steps[1:]) == (0.4, 1.4, 3e-4)
+
+
+@pytest.mark.parametrize("steps", [[], [(0.4, 1.4, math.nan)], [(0.4, 1.4, "3e-4")]],
+                         ids=["none", "nan", "text"])
+def test_worst_step_refuses_bad_input(steps):
+    with pytest.raises(sizing.SizingError):
+        sizing.worst_step(steps)
+
+
+@pytest.mark.parametrize("change", [dict(gains=[1000, 0]), dict(balance=0.3),
+                                    dict(balance=1.5)], ids=["no gain", "low", "high"])
+def test_steps_off_the_gain_profile_are_unbounded(change):
+    steps = sizing.step_errors((0.9, 0.4, 1.4), **{**HAND, **change})
+    assert [error for _, _, error in steps] == [math.inf, math.inf]
+    assert sizing.worst_step(steps)[2] == math.inf
+
+
+def test_level_sequence_needs_two_levels():
+    with pytest.raises(sizing.SizingError, match="two levels"):
+        sizing.step_errors((0.9,), **HAND)
+
+
+def test_drawn_hold_error_adds_every_term(drawn, budget):
+    design, found, _ = drawn
+    factor = 1 + budget.conditions["x_parasitic_pf"] * 1e-12 / design.ch
+    for corner, figures in found.items():
+        assert figures["offset_factor"] == pytest.approx(factor, rel=1e-12), corner
+        assert figures["offset_3sigma_mv"] \
+            == pytest.approx(3 * factor * figures["offset_sigma_mv"], rel=1e-12), corner
+        errors = figures["step_errors_uv"]
+        assert len(errors) == len(HAND_STEPS_MV), corner
+        assert figures["gain_error_mv"] \
+            == pytest.approx(max(abs(error) for error in errors) / 1e3, rel=1e-12), corner
+        total = (figures["gain_error_mv"] + figures["offset_3sigma_mv"]
+                 + budget.hold["pedestal_mv"] + budget.hold["residue_mv"])
+        assert figures["hold_error_mv"] == pytest.approx(total, rel=1e-12), corner
+
+
+def test_drawn_hold_error_is_printed_term_by_term(drawn, models, budget):
+    design, found, missed = drawn
+    written = tomllib.loads(sizing.render(design, found, missed, budget, models, COMMAND))
+    terms = written["hold_error"]
+    corner, total = sizing.worst({name: figures["hold_error_mv"]
+                                  for name, figures in found.items()}, "max")
+    assert terms["corner"] == corner
+    assert terms["total_mv"] == pytest.approx(total, rel=1e-4)
+    parts = ("gain_error_mv", "offset_3sigma_mv", "pedestal_mv", "residue_mv")
+    assert terms["total_mv"] == pytest.approx(sum(terms[part] for part in parts), rel=1e-4)
+    assert (terms["pedestal_mv"], terms["residue_mv"], terms["budget_mv"]) \
+        == (budget.hold["pedestal_mv"], budget.hold["residue_mv"], budget.hold["total_mv"])
+    assert terms["met"] == ("hold_error.total_mv" not in sizing.unmet(missed)[0])
+    assert len(terms["gain_error_step_v"]) == 2
+    assert set(terms["balance_v"]) == set(found)
+    steps = terms["step_error_uv"]
+    assert len(steps["steps_v"]) == len(HAND_STEPS_MV)
+    assert all(len(steps[name]) == len(HAND_STEPS_MV) for name in found)
+    differences = terms["input_difference_uv"]
+    assert differences["levels_v"] == pytest.approx([0.4, 0.65, 0.9, 1.15, 1.4], abs=1e-12)
+    assert all(len(differences[name]) == 5 for name in found)
+
+
+# ----------------------------------------------------------------------------
 # Sizes on the specification
 # ----------------------------------------------------------------------------
 
