@@ -1738,16 +1738,15 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
         "pedestal_mv": budget.hold["pedestal_mv"], "residue_mv": budget.hold["residue_mv"],
         "total_mv": total, "budget_mv": budget.hold["total_mv"],
         "met": "hold_error.total_mv" not in names})
-    _table(lines, "hold_error.balance_v", {corner: figures["balance_v"]
-                                           for corner, figures in figures_by_corner.items()})
+    _table(lines, "hold_error.balance_v", {name: figures["balance_v"]
+                                           for name, figures in figures_by_corner.items()})
     differences = {"levels_v": list(terms["input_difference_uv"])}
-    differences.update({corner: list(figures["input_difference_uv"].values())
-                        for corner, figures in figures_by_corner.items()})
+    differences.update({name: list(figures["input_difference_uv"].values())
+                        for name, figures in figures_by_corner.items()})
     _table(lines, "hold_error.input_difference_uv", differences)
     sequence = equations.hold_levels(*_levels(conditions))
     errors = {"steps_v": [list(step) for step in zip(sequence, sequence[1:])]}
-    errors.update({corner: figures["step_errors_uv"]
-                   for corner, figures in figures_by_corner.items()})
+    errors.update({name: figures["step_errors_uv"] for name, figures in figures_by_corner.items()})
     _table(lines, "hold_error.step_error_uv", errors)
     return "\n".join(lines).rstrip() + "\n"
 
