@@ -48,7 +48,8 @@ def size_command(arguments):
         command = f"python -m swegm size --ota {arguments.ota}"
     else:
         design, found, missed = sizing.size(models, budget,
-                                            report=lambda line: print(line, flush=True))
+                                            report=lambda line: print(line, flush=True),
+                                            jobs=arguments.jobs)
         command = "python -m swegm size" + (" --best" if arguments.best else "")
     names, details = sizing.unmet(missed)
     if missed and not (arguments.best or arguments.ota):
@@ -94,6 +95,8 @@ def main(argv=None):
                          help="write the nearest design when a budget cannot be met")
     command.add_argument("--ota", metavar="FILE",
                          help="take sh_ota's sizes from FILE and size only the bank")
+    command.add_argument("-j", "--jobs", type=int, default=None,
+                         help="search workers, one a core by default")
     command.set_defaults(action=size_command)
 
     command = commands.add_parser("views", help="write the netlist and benches from the sizes")

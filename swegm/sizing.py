@@ -2,11 +2,16 @@
 # sizing.py: sh_ota and one bank sized from the specification
 # ----------------------------------------------------------------------------
 
+import ctypes
+import functools
 import itertools
 import math
+import multiprocessing
 import os
 import re
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1344,58 +1349,180 @@ def screening_corners(corners):
     return [name for name, corner in corners.items() if corner.vdd == lowest]
 
 
-def size(models, budget, report=None, finalists=30):
+def size(models, budget, report=None, finalists=30, jobs=None):
     """The design of least current that meets every budget at every corner.
 
     Candidates are screened at the corners of the lowest supply, where
     headroom and settling are worst, and the best of them are then judged at
-    every corner. Returns
-    the design, its figures and its misses, which are empty when it meets
-    every budget.
+    every corner. Returns the design, its figures and its misses, which are
+    empty when it meets every budget. The points are shared among jobs
+    workers, one a core by default, and the result does not depend on their
+    number.
     """
+    jobs = cores() if jobs is None else jobs
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise SizingError(f"jobs = {jobs!r} must be a whole number of at least 1")
     ch = hold_capacitor(budget)
     density = models.passives.capacitance(100.0, 100.0, "typical") / 1e4
-    screen = screening_corners(models.corners)
-    order = _corner_order(models.corners, budget)
 
     # The switches do not depend on the point, and a tracking window they
     # cannot meet must stop the sizer here rather than skip every point.
     switches = size_switches(models, budget, ch, budget.conditions["reset_level_v"],
                              SWITCH_CROSSING)
-    ranked = []
-    for index, point in enumerate(candidates()):
-        try:
-            design = _design(models, budget, point, ch, density, switches)
-            found = {name: corner_figures(models, models.corners[name], design, budget)
-                     for name in screen}
-        except (SizingError, tables.TableError, equations.EquationError):
-            continue
-        found_misses = misses(design, found, budget)
-        ranked.append((shortfall(found_misses), index, point))
-    if not ranked:
-        raise SizingError("no point of the search could be sized")
-    ranked.sort()
-    if report:
-        report(f"size: {len(ranked)} of {len(candidates())} candidates sized, "
-               f"{sum(1 for rank in ranked if rank[0][0] == 0)} meet every budget at "
-               f"{' and '.join(screen)}", )
+    points = candidates()
+    search = {"models": models, "budget": budget, "bank": (ch, density, switches),
+              "screen": screening_corners(models.corners),
+              "order": _corner_order(models.corners, budget)}
 
-    best = None
-    for _, _, point in ranked[:finalists]:
-        design = _design(models, budget, point, ch, density, switches)
-        try:
-            found = {name: corner_figures(models, models.corners[name], design, budget)
-                     for name in order}
-        except (SizingError, tables.TableError, equations.EquationError):
-            continue
-        found_misses = misses(design, found, budget)
-        if not found_misses:
-            return design, found, []
-        if best is None or shortfall(found_misses) < shortfall(best[2]):
-            best = (design, found, found_misses)
+    with Runner(max(1, min(jobs, len(points))), search) as run:
+        ranked = [found for found in run(_screen, list(enumerate(points)), SCREEN_CHUNK)
+                  if found is not None]
+        if not ranked:
+            raise SizingError("no point of the search could be sized")
+        ranked.sort()
+        if report:
+            report(f"size: {len(ranked)} of {len(points)} candidates sized, "
+                   f"{sum(1 for rank in ranked if rank[0][0] == 0)} meet every budget at "
+                   f"{' and '.join(search['screen'])}")
+
+        # finalists in their rank, the first that meets every budget wins
+        best = None
+        for judged in run(_judge, [point for _, _, point in ranked[:finalists]], 1):
+            if judged is None:
+                continue
+            if not judged[2]:
+                return judged
+            if best is None or shortfall(judged[2]) < shortfall(best[2]):
+                best = judged
     if best is None:
         raise SizingError("no finalist could be judged at every corner")
     return best
+
+
+# ----------------------------------------------------------------------------
+# Search workers
+# ----------------------------------------------------------------------------
+
+SCREEN_CHUNK = 4
+THREAD_VARIABLES = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
+OPENBLAS_NAMES = ("openblas_{}_num_threads", "openblas_{}_num_threads64_",
+                  "scipy_openblas_{}_num_threads", "scipy_openblas_{}_num_threads64_")
+
+# models, budget and bank of a worker, set as it starts
+_search = {}
+
+
+def cores():
+    """Cores this process may run on."""
+    return len(os.sched_getaffinity(0))
+
+
+def _screen(search, item):
+    """Rank of one point at the screening corners, or None where it cannot be sized."""
+    index, point = item
+    models, budget = search["models"], search["budget"]
+    try:
+        design = _design(models, budget, point, *search["bank"])
+        found = {name: corner_figures(models, models.corners[name], design, budget)
+                 for name in search["screen"]}
+    except (SizingError, tables.TableError, equations.EquationError):
+        return None
+    return shortfall(misses(design, found, budget)), index, point
+
+
+def _judge(search, point):
+    """Design, figures and misses of one point at every corner."""
+    models, budget = search["models"], search["budget"]
+    design = _design(models, budget, point, *search["bank"])
+    try:
+        found = {name: corner_figures(models, models.corners[name], design, budget)
+                 for name in search["order"]}
+    except (SizingError, tables.TableError, equations.EquationError):
+        return None
+    return design, found, misses(design, found, budget)
+
+
+def _in_worker(task, item):
+    return task(_search, item)
+
+
+def _start_worker(search):
+    for name in THREAD_VARIABLES:
+        os.environ[name] = "1"
+    _search.clear()
+    _search.update(search)
+
+
+def openblas():
+    """Functions that get and set the thread count of each OpenBLAS in this process."""
+    with open("/proc/self/maps") as maps:
+        paths = sorted({line.split()[-1] for line in maps if len(line.split()) == 6})
+    found = []
+    for path in paths:
+        if "openblas" not in Path(path).name.lower():
+            continue
+        library = ctypes.CDLL(path)
+        for name in OPENBLAS_NAMES:
+            if hasattr(library, name.format("get")) and hasattr(library, name.format("set")):
+                found.append((getattr(library, name.format("get")),
+                              getattr(library, name.format("set"))))
+                break
+        else:
+            raise SizingError(f"cannot set the thread count of {path}")
+    return found
+
+
+class Runner:
+    """Maps a task over items in their order, here or in forked workers.
+
+    Forked workers share the loaded tables with the sizer, which spares
+    each of them the loading of its own copy.
+    """
+
+    def __init__(self, jobs, search):
+        self.jobs, self.search, self.pool = jobs, search, None
+
+    def __enter__(self):
+        if self.jobs == 1:
+            return self.run
+
+        # OpenBLAS reads its thread count at import, and a forked worker
+        # starts that many threads again on its first call. The count is set
+        # to one while the workers are forked, and restored after. A pool
+        # that forks forks all its workers on the first task.
+        libraries = openblas()
+        counts = [get() for get, _ in libraries]
+        try:
+            for _, set_count in libraries:
+                set_count(1)
+            self.pool = ProcessPoolExecutor(self.jobs, multiprocessing.get_context("fork"),
+                                            initializer=_start_worker, initargs=(self.search,))
+            self.pool.submit(int).result()
+        except BrokenProcessPool as error:
+            self.__exit__()
+            raise SizingError(f"a search worker stopped as it started ({error})") from None
+        except BaseException:
+            self.__exit__()
+            raise
+        finally:
+            for (_, set_count), count in zip(libraries, counts):
+                set_count(count)
+        return self.run
+
+    def __exit__(self, *error):
+        if self.pool is not None:
+            self.pool.shutdown(wait=True, cancel_futures=True)
+        return False
+
+    def run(self, task, items, chunk):
+        if self.pool is None:
+            yield from map(functools.partial(task, self.search), items)
+            return
+        try:
+            yield from self.pool.map(functools.partial(_in_worker, task), items,
+                                     chunksize=chunk)
+        except BrokenProcessPool as error:
+            raise SizingError(f"a search worker stopped ({error})") from None
 
 
 # ----------------------------------------------------------------------------

@@ -60,7 +60,7 @@ def run_all(requests, folder):
         deck = spice.deck(text, cells, corner, mismatch=bool(mismatch and mismatch[0]))
         return key, spice.run(deck, folder / f"run{index}")
 
-    workers = max(1, min(len(requests), os.cpu_count() or 1))
+    workers = max(1, min(len(requests), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(workers) as pool:
         done = [pool.submit(one, index, request) for index, request in enumerate(requests)]
         return dict(future.result() for future in done)

@@ -4,12 +4,15 @@
 
 import copy
 import math
+import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
 from swegm import cli, sizing, tables
@@ -365,10 +368,111 @@ def test_sizer_screens_at_slow_hot_and_slow_cold(models, budget, monkeypatch):
 
     monkeypatch.setattr(sizing, "corner_figures", recorded)
     lines = []
-    sizing.size(models, budget, report=lines.append, finalists=1)
+    sizing.size(models, budget, report=lines.append, finalists=1, jobs=1)
     assert screened[:4] == ["slow_hot", "slow_cold"] * 2
     assert len(lines) == 1 and lines[0].startswith("size: 2 of 2 candidates sized")
     assert lines[0].endswith(" at slow_hot and slow_cold")
+
+
+# ----------------------------------------------------------------------------
+# Search workers
+# ----------------------------------------------------------------------------
+
+# Ten points spread over the search, three of which cannot be sized, and one
+# of them twice, so two points tie
+def _few_points(order):
+    points = sizing.candidates()[75::151]
+    return (points + [points[3]])[::order]
+
+
+def _point_of(design):
+    choice = design.choice
+    return (choice["tail_ratio"], choice["fold_extra"], choice["mirror_length"],
+            choice["fold_length"], choice["fold_drain"], choice["offset_split"],
+            (choice["cascode_length"], choice["cascode_gm_id"]))
+
+
+# With the budget as given no point meets it and the least shortfall wins.
+# With a slack one, which keeps the offset budget that sets the devices'
+# areas, two points meet it and the first in rank wins. The workers hold
+# back the serial search's design, so it comes in last.
+@pytest.mark.parametrize("kind, order", [("given", 1), ("slack", -1)])
+def test_parallel_search_gives_the_serial_design(kind, order, models, budget, monkeypatch):
+    points = _few_points(order)
+    used = budget
+    if kind == "slack":
+        used = _slack(budget)
+        used.hold.update(pedestal_mv=0.0, offset_3sigma_mv=budget.hold["offset_3sigma_mv"])
+    monkeypatch.setattr(sizing, "candidates", lambda: points)
+    serial, parallel = [], []
+    expected = sizing.size(models, used, report=serial.append, finalists=6, jobs=1)
+    assert bool(expected[2]) == (kind == "given")
+
+    figures = sizing.corner_figures
+    parent = os.getpid()
+
+    def delayed(models, corner, design, budget):
+        if os.getpid() != parent and _point_of(design) == _point_of(expected[0]):
+            time.sleep(0.2)
+        return figures(models, corner, design, budget)
+
+    monkeypatch.setattr(sizing, "corner_figures", delayed)
+    found = sizing.size(models, used, report=parallel.append, finalists=6, jobs=3)
+    assert _point_of(found[0]) == _point_of(expected[0])
+    assert found[0] == expected[0]
+    assert found[1] == expected[1]
+    assert found[2] == expected[2]
+    assert parallel == serial and len(serial) == 1
+
+
+def _threads_after_blas(search, size):
+    matrix = numpy.random.default_rng(1).random((size, size))
+    for _ in range(3):
+        matrix = matrix @ matrix / size
+    return len(os.listdir("/proc/self/task"))
+
+
+def test_search_workers_run_one_thread_each():
+    counts = [get() for get, _ in sizing.openblas()]
+    assert counts and all(count >= 1 for count in counts)
+    with sizing.Runner(2, {}) as run:
+        assert list(run(_threads_after_blas, [400] * 4, 1)) == [1] * 4
+    assert [get() for get, _ in sizing.openblas()] == counts
+
+
+def test_openblas_without_a_thread_count_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "OPENBLAS_NAMES", ("no_such_{}_function",))
+    with pytest.raises(sizing.SizingError, match="cannot set the thread count of .*openblas"):
+        sizing.openblas()
+
+
+def test_stopped_worker_fails_the_search(models, budget, monkeypatch):
+    points = _few_points(1)[:4]
+    monkeypatch.setattr(sizing, "candidates", lambda: points)
+    monkeypatch.setattr(sizing, "corner_figures", lambda *arguments: os._exit(3))
+    with pytest.raises(sizing.SizingError, match="a search worker stopped"):
+        sizing.size(models, budget, jobs=2)
+
+
+def test_worker_that_stops_as_it_starts_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "_start_worker", lambda search: os._exit(3))
+    with pytest.raises(sizing.SizingError, match="a search worker stopped as it started"):
+        with sizing.Runner(2, {}):
+            pass
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
+def test_bad_worker_count_is_refused(jobs, models, budget):
+    with pytest.raises(sizing.SizingError, match="must be a whole number of at least 1"):
+        sizing.size(models, budget, jobs=jobs)
+
+
+def test_command_refuses_no_workers(tmp_path, capsys):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["size", "--jobs", "0", "--output", str(tmp_path / "sizes.toml")])
+    assert caught.value.code == 2
+    assert "--jobs must be at least 1" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()
 
 
 # ----------------------------------------------------------------------------
