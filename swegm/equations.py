@@ -305,20 +305,32 @@ def noise_factor(gm_pair, gm_others, gamma):
 
 
 def hold_noise(factor, beta, load, temperature):
-    """Output noise of the hold loop in V rms, one pole into the hold load."""
+    """Output noise of the hold loop in V rms, one pole into the hold load.
+
+    The OTA's input-referred density is 4kT factor/gm, and vout carries it
+    over beta squared in the loop's noise bandwidth beta gm/(4 load), so gm
+    drops out. beta is CH/(CH + Cin), with Cin the pair's gate capacitance
+    seen at x and the parasitic of x.
+    """
     _positive(factor=factor, beta=beta, load=load)
     return math.sqrt(factor * thermal_energy(temperature) / (beta * load))
 
 
-def sampled_noise(ch, ch_prime, temperature):
+def sampled_noise(ch, ch_prime, cx, temperature):
     """Noise of the charge that Seq traps between x and y, at vout in V rms.
 
-    The trapped charge q moves y by q/CH' and vout by a further q/CH in the
-    hold, so the sampled x-y voltage reaches vout whole.
+    Seq leaves a charge q on x and -q on y, of variance kT Cs, where Cs is
+    CH + Cx in series with CH' + Cx, the bottom plates held. In the hold the
+    loop holds x at y, so vout moves by q (1 + (CH + Cx)/(CH' + Cx))/CH,
+    the OTA's gates left out. With CH' = CH the gates drop out, and vout
+    carries the sampled x-y voltage sqrt(kT/Cs) multiplied by F = 1 + Cx/CH.
     """
     _positive(ch=ch, ch_prime=ch_prime)
-    series = ch * ch_prime / (ch + ch_prime)
-    return math.sqrt(thermal_energy(temperature) / series)
+    _not_negative(cx=cx)
+    x_side, y_side = ch + cx, ch_prime + cx
+    series = x_side * y_side / (x_side + y_side)
+    charge = math.sqrt(thermal_energy(temperature) * series)
+    return charge * (1 + x_side / y_side) / ch
 
 
 def root_sum_square(*terms):

@@ -78,8 +78,9 @@ FIGURES = {
     "settling_ns":        ("max", "ns", "0.5 V step to 1 mV"),
     "residue_mv":         ("max", "mV", "error of the largest step at the end of the hold, "
                                         "searched down to 1e-6 mV"),
-    "noise_hold_uv":      ("max", "uV", "hold-phase noise, every OTA device"),
-    "noise_sampled_uv":   ("max", "uV", "charge trapped by Seq"),
+    "noise_hold_uv":      ("max", "uV", "hold-phase noise of the pair, folding sources and "
+                                        "mirror"),
+    "noise_sampled_uv":   ("max", "uV", "charge trapped by Seq, at vout"),
     "noise_uv":           ("max", "uV", "root sum square of both"),
     "ota_current_ua":     ("max", "uA", "sh_ota with its bias"),
     "supply_current_ua":  ("max", "uA", "block: sh_ota, vr follower, logic"),
@@ -959,7 +960,7 @@ def corner_figures(models, corner, design, budget):
     temperature = corner.temperature
     factor_noise = equations.noise_factor(pair["gm"], [fold["gm"], mirror["gm"]], GAMMA)
     hold_noise = equations.hold_noise(factor_noise, beta, load, temperature)
-    sampled = equations.sampled_noise(ch, ch, temperature)
+    sampled = equations.sampled_noise(ch, ch, conditions["x_parasitic_pf"] * 1e-12, temperature)
     figures["noise_hold_uv"] = hold_noise * 1e6
     figures["noise_sampled_uv"] = sampled * 1e6
     figures["noise_uv"] = equations.root_sum_square(hold_noise, sampled) * 1e6

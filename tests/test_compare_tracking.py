@@ -43,6 +43,7 @@ IDEAL_SEQ_OHM      = 2000
 IDEAL_S1_PRIME_OHM = 300
 IDEAL_CH_PF        = 3.0
 IDEAL_CH_PRIME_PF  = 2.0
+IDEAL_CX_PF        = 0.5
 SOURCE_OHM         = 1000
 
 # S1 as 10 kohm onto 2 pF, held in unity gain by track_ota_gm.spice or by
@@ -56,18 +57,18 @@ RINGING_OHM   = 1e6
 RINGING_PF    = 0.3
 
 
-def ideal_sizes(s1_ohm, ch_pf):
+def ideal_sizes(s1_ohm, ch_pf, cx_pf=0.0):
     sizes = copy.deepcopy(comparison.SIZES)
     bank = sizes["bank"]
     bank.update(ch_pf=ch_pf, ch_prime_pf=IDEAL_CH_PRIME_PF, load_pf=0.0,
-                x_parasitic_pf=0.0, a_parasitic_pf=0.0)
+                x_parasitic_pf=cx_pf, a_parasitic_pf=0.0)
     bank["switches"].update(s1={"ohm": s1_ohm}, seq={"ohm": IDEAL_SEQ_OHM},
                             s1_prime={"ohm": IDEAL_S1_PRIME_OHM})
     return sizes
 
 
-def render_ideal(template, s1_ohm=IDEAL_S1_OHM, ch_pf=IDEAL_CH_PF):
-    return views.render_file(CASES / template, ideal_sizes(s1_ohm, ch_pf))
+def render_ideal(template, s1_ohm=IDEAL_S1_OHM, ch_pf=IDEAL_CH_PF, cx_pf=0.0):
+    return views.render_file(CASES / template, ideal_sizes(s1_ohm, ch_pf, cx_pf))
 
 
 # ----------------------------------------------------------------------------
@@ -116,6 +117,7 @@ def runs(tmp_path_factory):
         (("sample", "ringing"), ideal_sample, [RINGING_MODEL], "tt"),
         (("bank", "ideal"), render_ideal(BANK), [], "tt"),
         (("noise", "ideal"), render_ideal(NOISE), [], "tt"),
+        (("noise", "ideal_cx"), render_ideal(NOISE, cx_pf=IDEAL_CX_PF), [], "tt"),
     ]
 
     return comparison.run_all(requests, tmp_path_factory.mktemp("compare_tracking"))
@@ -193,6 +195,19 @@ def test_noise_deck_on_resistors(runs):
     expected = math.sqrt(BOLTZMANN * 300.15 / series) * 1e6
     assert expected == pytest.approx(58.77, rel=1e-3)
     assert per_level(runs[("noise", "ideal")], "noise_uv") \
+        == [pytest.approx(expected, rel=IDEAL)] * LEVELS
+
+
+def test_noise_deck_on_resistors_with_cx(runs):
+    # 0.5 pF on x and on y: q has a variance of kT (3.5 pF in series with
+    # 2.5 pF) and moves vout by q (1 + 3.5/2.5) / 3 pF, 62.19 uV. The
+    # voltages across CH and CH' alone read 58.77 uV there, 5.5% low.
+    x_side, y_side = IDEAL_CH_PF + IDEAL_CX_PF, IDEAL_CH_PRIME_PF + IDEAL_CX_PF
+    series = x_side * y_side / (x_side + y_side) * 1e-12
+    expected = math.sqrt(BOLTZMANN * 300.15 * series) * (1 + x_side / y_side) \
+        / (IDEAL_CH_PF * 1e-12) * 1e6
+    assert expected == pytest.approx(62.19, rel=1e-3)
+    assert per_level(runs[("noise", "ideal_cx")], "noise_uv") \
         == [pytest.approx(expected, rel=IDEAL)] * LEVELS
 
 

@@ -344,13 +344,32 @@ def test_hold_noise():
 
 
 # Seq leaves a charge q of variance kT CH CH' / (CH + CH') on x and -q on y.
-# In the hold y moves by q / CH' and vout by q / CH more, so vout carries the
-# whole sampled x-y voltage, sqrt(kT (CH + CH') / (CH CH')), as it would an
-# OTA offset. With 3 pF and 1 pF that is sqrt(kT / 0.75 pF).
+# In the hold y moves by q / CH' and vout by q / CH more, so without Cx vout
+# carries the whole sampled x-y voltage, sqrt(kT (CH + CH') / (CH CH')). With
+# 3 pF and 1 pF that is sqrt(kT / 0.75 pF).
 def test_sampled_noise():
     expected = math.sqrt(KT_85 / 0.75e-12)
     assert expected == near(81.198e-6, rel=1e-4)
-    assert equations.sampled_noise(3e-12, 1e-12, 85) == near(expected)
+    assert equations.sampled_noise(3e-12, 1e-12, 0.0, 85) == near(expected)
+
+
+# With 3 pF and 0.3 pF a side, q has a variance of kT 1.65 pF and reaches
+# vout as 2q / 3 pF, which is F = 1.1 times sqrt(kT / 1.65 pF), 60.22 uV
+# at 85 C. Without Cx and F the term is sqrt(kT / 1.5 pF), 4.6% lower.
+def test_sampled_noise_reaches_vout_multiplied_by_f():
+    expected = 1.1 * math.sqrt(KT_85 / 1.65e-12)
+    assert expected == near(60.218e-6, rel=1e-4)
+    assert 2 * math.sqrt(KT_85 * 1.65e-12) / 3e-12 == near(expected)
+    assert equations.sampled_noise(3e-12, 3e-12, 0.3e-12, 85) == near(expected)
+
+
+# Unequal sides: x has 3.5 pF and y 2.5 pF, so q has a variance of kT
+# 1.458 pF and vout moves by q (1 + 3.5/2.5) / 3 pF.
+def test_sampled_noise_of_unequal_sides():
+    expected = math.sqrt(KT_27 * 3.5e-12 * 2.5e-12 / 6e-12) * 2.4 / 3e-12
+    assert expected == near(62.191e-6, rel=1e-4)
+    assert equations.sampled_noise(3e-12, 2e-12, 0.5e-12, 27) == near(expected)
+    assert equations.sampled_noise(2e-12, 3e-12, 0.5e-12, 27) != near(expected)
 
 
 def test_root_sum_square():
@@ -430,7 +449,7 @@ GOOD = {
     "smallest_capacitor":    dict(noise=100e-6, temperature=27),
     "noise_factor":          dict(gm_pair=20e-6, gm_others=[10e-6, 10e-6], gamma=2 / 3),
     "hold_noise":            dict(factor=2.4, beta=0.69, load=2.6e-12, temperature=27),
-    "sampled_noise":         dict(ch=4e-12, ch_prime=4e-12, temperature=85),
+    "sampled_noise":         dict(ch=4e-12, ch_prime=4e-12, cx=0.3e-12, temperature=85),
     "root_sum_square":       dict(terms=(3e-6, 4e-6)),
     "cascode_resistance":    dict(gm=100e-6, gmb=20e-6, gds=1e-6, below=1e6),
     "folded_cascode_gain":   dict(gm_pair=20e-6, gds_pair=0.1e-6, fold=DEVICE, cascode=DEVICE,
@@ -553,6 +572,8 @@ BAD = [
     ("hold_noise",            "temperature",    "27"),
     ("sampled_noise",         "ch",             0),
     ("sampled_noise",         "ch_prime",       -4e-12),
+    ("sampled_noise",         "cx",             -0.3e-12),
+    ("sampled_noise",         "cx",             NAN),
     ("sampled_noise",         "temperature",    NAN),
     ("sampled_noise",         "temperature",    "85"),
     ("root_sum_square",       "terms",          (3e-6, NAN)),

@@ -1,4 +1,4 @@
-* sampled_noise: noise of the charge Seq traps between x and y
+* sampled_noise: noise at vout of the charge Seq traps between x and y
 
 * ----------------------------------------------------------------------------
 * Supply and reset level
@@ -17,6 +17,8 @@ vr    vr  0  {{ bank.reset_level_v }}
 * A switch given in ohms is placed as a resistor, and a capacitance of
 * 0 pF is left out.
 {% set s1 = bank.switches.s1 %}
+{% set cx = bank.x_parasitic_pf %}
+{% set f = (bank.ch_pf + cx) / bank.ch_pf %}
 {% for name, level in levels %}
 
 * vin at {{ level }} V
@@ -55,10 +57,15 @@ rs1p_{{ name }}  b_{{ name }} 0 {{ bank.switches.s1_prime.ohm }}
 {{ nmos("s1p_" ~ name, "s1_prime", "b_" ~ name, "0") }}
 {% endif %}
 
-* The trapped charge q reaches vout as q (1/CH + 1/CH'), which is the
-* voltage across CH and CH' in series, formed here without noise.
-ech_{{ name }}   h_{{ name }} 0 a_{{ name }} x_{{ name }} 1
-esum_{{ name }}  sum_{{ name }} h_{{ name }} y_{{ name }} b_{{ name }} 1
+* The charges qx and qy of the islands x and y, with Cx on each, are read
+* through their capacitors. Once the hold loop holds x at y they move vout
+* by -qx/CH + qy (CH + Cx)/(CH (CH' + Cx)), which is formed here without
+* noise. Seq's own junctions are left out of the charges.
+eqx1_{{ name }}  qx1_{{ name }} 0 x_{{ name }} a_{{ name }} 1
+eqx_{{ name }}   qx_{{ name }} qx1_{{ name }} x_{{ name }} 0 {{ cx / bank.ch_pf }}
+eqy1_{{ name }}  qy1_{{ name }} 0 y_{{ name }} b_{{ name }} {{ bank.ch_prime_pf * f / (bank.ch_prime_pf + cx) }}
+eqy_{{ name }}   qy_{{ name }} qy1_{{ name }} y_{{ name }} 0 {{ cx * f / (bank.ch_prime_pf + cx) }}
+esum_{{ name }}  sum_{{ name }} qy_{{ name }} qx_{{ name }} 0 -1
 {% endfor %}
 
 .control
