@@ -411,10 +411,10 @@ def test_parallel_search_gives_the_serial_design(kind, order, models, budget, mo
     figures = sizing.corner_figures
     parent = os.getpid()
 
-    def delayed(models, corner, design, budget):
+    def delayed(models, corner, design, budget, **options):
         if os.getpid() != parent and _point_of(design) == _point_of(expected[0]):
             time.sleep(0.2)
-        return figures(models, corner, design, budget)
+        return figures(models, corner, design, budget, **options)
 
     monkeypatch.setattr(sizing, "corner_figures", delayed)
     found = sizing.size(models, used, report=parallel.append, finalists=6, jobs=3)
@@ -486,6 +486,9 @@ def _slack(budget):
                          "noise_uv": 1e12, "supply_current_ua": 1e12,
                          "ota_gate_area_um2": 1e12, "capacitor_area_um2": 1e12})
     loose.hold.update({key: 1e12 for key in loose.hold})
+
+    # the total takes the pedestal and residue budgets as they stand
+    loose.hold["total_mv"] = 1e13
     return loose
 
 
