@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from swegm import cli, sizing, tables
+from swegm import cli, equations, sizing, tables
 
 SPEC = Path("signoff/sample_hold.limits.toml")
 BUDGET = Path("design/sample_hold/budget.toml")
@@ -568,7 +568,7 @@ HAND_STEPS_MV = [
 
 
 def test_gain_error_of_the_hold_steps_by_hand():
-    steps = sizing.step_errors(sizing.equations.hold_levels(0.4, 0.9, 1.4), **HAND)
+    steps = sizing.step_errors(equations.hold_levels(0.4, 0.9, 1.4), **HAND)
     assert [step[:2] for step in steps] == [step[:2] for step in HAND_STEPS_MV]
     for (before, level, error), (_, _, expected) in zip(steps, HAND_STEPS_MV):
         assert error * 1e3 == pytest.approx(expected, rel=1e-9, abs=0), (before, level)
