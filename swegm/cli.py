@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from swegm import mismatch, passives, sizing, spice, tables, views
+from swegm import mismatch, passives, sizer, spice, tables, views
 from swegm.equations import EquationError
 
 
@@ -34,38 +34,38 @@ def bench_command(arguments):
 
 
 def size_command(arguments):
-    corners, rows = sizing.read_spec(arguments.spec)
-    budget = sizing.read_budget(arguments.budget, corners, rows)
+    corners, rows = sizer.read_spec(arguments.spec)
+    budget = sizer.read_budget(arguments.budget, corners, rows)
     if arguments.ota:
-        devices, resistors = sizing.read_ota(arguments.ota)
-    models = sizing.Models(corners, arguments.tables)
+        devices, resistors = sizer.read_ota(arguments.ota)
+    models = sizer.Models(corners, arguments.tables)
 
     # A given OTA is written with the budgets it misses, as --best writes the
     # nearest design of the search.
     if arguments.ota:
-        design, found, missed = sizing.evaluate(models, budget, devices, resistors,
+        design, found, missed = sizer.evaluate(models, budget, devices, resistors,
                                                 arguments.ota)
         command = f"python -m swegm size --ota {arguments.ota}"
     else:
-        design, found, missed = sizing.size(models, budget,
+        design, found, missed = sizer.size(models, budget,
                                             report=lambda line: print(line, flush=True),
                                             jobs=arguments.jobs)
         command = "python -m swegm size" + (" --best" if arguments.best else "")
-    names, details = sizing.unmet(missed)
+    names, details = sizer.unmet(missed)
     if missed and not (arguments.best or arguments.ota):
-        raise sizing.SizingError(f"budget {', '.join(names)} cannot be met, the nearest "
+        raise sizer.SizingError(f"budget {', '.join(names)} cannot be met, the nearest "
                                  f"design has {details}")
-    text = sizing.render(design, found, missed, budget, models, command)
-    print(f"size: wrote {sizing.write(arguments.output, text)}")
+    text = sizer.render(design, found, missed, budget, models, command)
+    print(f"size: wrote {sizer.write(arguments.output, text)}")
     if missed:
         print(f"size: written with unmet budgets {', '.join(names)}: {details}")
 
     # The budgets judge the figures as ngspice simulates the resistor.
-    for line in sizing.coefficient_lines(found):
+    for line in sizer.coefficient_lines(found):
         print(f"size: {line}")
-    _, only = sizing.coefficient_misses(design, found, budget)
+    _, only = sizer.coefficient_misses(design, found, budget)
     if only:
-        names, details = sizing.unmet(only)
+        names, details = sizer.unmet(only)
         print(f"size: unmet only with the resistor coefficient {', '.join(names)}: {details}")
 
 
@@ -95,9 +95,9 @@ def main(argv=None):
     command.set_defaults(action=bench_command)
 
     command = commands.add_parser("size", help="size sh_ota and one bank")
-    command.add_argument("--spec", default=str(sizing.SPEC))
-    command.add_argument("--budget", default=str(sizing.BUDGET))
-    command.add_argument("--output", default=str(sizing.SIZES))
+    command.add_argument("--spec", default=str(sizer.SPEC))
+    command.add_argument("--budget", default=str(sizer.BUDGET))
+    command.add_argument("--output", default=str(sizer.SIZES))
     command.add_argument("--tables", default=str(tables.FOLDER))
     command.add_argument("--best", action="store_true",
                          help="write the nearest design when a budget cannot be met")
@@ -108,7 +108,7 @@ def main(argv=None):
     command.set_defaults(action=size_command)
 
     command = commands.add_parser("views", help="write the netlist and benches from the sizes")
-    command.add_argument("--sizes", default=str(sizing.SIZES))
+    command.add_argument("--sizes", default=str(sizer.SIZES))
     command.add_argument("--root", default="build/views",
                          help="folder the views are written under, . for the committed ones")
     command.set_defaults(action=views_command)
@@ -118,7 +118,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     try:
         arguments.action(arguments)
-    except (tables.TableError, spice.SpiceError, sizing.SizingError, EquationError,
+    except (tables.TableError, spice.SpiceError, sizer.SizingError, EquationError,
             views.ViewError) as error:
         print(f"swegm {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import jinja2
 
-from swegm import sizing, tables
+from swegm import sizer, tables
 
-SIZES = sizing.SIZES
+SIZES = sizer.SIZES
 ROOT = Path("build/views")
 
 # Committed path of each view and the template that writes it

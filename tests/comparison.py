@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from swegm import sizing, spice, views
+from swegm import sizer, spice, views
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -69,10 +69,10 @@ def run_all(requests, folder):
 @functools.cache
 def drawn():
     """The sizer's models, budget, design and figures of sh_ota as drawn."""
-    corners, rows = sizing.read_spec(ROOT / sizing.SPEC)
-    budget = sizing.read_budget(ROOT / sizing.BUDGET, corners, rows)
-    models = sizing.Models(corners, ROOT / "build" / "tables")
-    design, found, _ = sizing.evaluate(models, budget, *sizing.read_ota(ROOT / DRAWN), DRAWN)
+    corners, rows = sizer.read_spec(ROOT / sizer.SPEC)
+    budget = sizer.read_budget(ROOT / sizer.BUDGET, corners, rows)
+    models = sizer.Models(corners, ROOT / "build" / "tables")
+    design, found, _ = sizer.evaluate(models, budget, *sizer.read_ota(ROOT / DRAWN), DRAWN)
     return models, budget, design, found
 
 
@@ -83,4 +83,4 @@ def probe_figures(corner, ch_pf, switch_ohm, a_pf):
         **design.switches, "s3": {"ohm": switch_ohm}, "s4": {"ohm": switch_ohm}})
     changed = copy.deepcopy(budget)
     changed.conditions["a_parasitic_pf"] = a_pf
-    return sizing.corner_figures(models, models.corners[corner], probe, changed)
+    return sizer.corner_figures(models, models.corners[corner], probe, changed)

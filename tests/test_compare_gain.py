@@ -7,7 +7,7 @@ import math
 import jinja2
 import pytest
 
-from swegm import equations, sizing, tables
+from swegm import equations, sizer, tables
 from tests import comparison
 
 CASES = comparison.CASES
@@ -49,7 +49,7 @@ CONDITIONS = BUDGET.conditions
 SEQUENCE = equations.hold_levels(CONDITIONS["input_low_v"], CONDITIONS["input_middle_v"],
                                  CONDITIONS["input_high_v"])
 LEVELS = sorted(set(SEQUENCE))
-WORST, _ = sizing.worst({corner: figures["gain_error_mv"] for corner, figures in FOUND.items()},
+WORST, _ = sizer.worst({corner: figures["gain_error_mv"] for corner, figures in FOUND.items()},
                         "max")
 CORNERS = sorted({"tt", WORST})
 
@@ -131,7 +131,7 @@ def runs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def model_steps():
     """The sizer's step errors for the hold model and its bank, in uV."""
-    steps = sizing.step_errors(SEQUENCE, MODEL_BALANCE_V, (min(LEVELS), max(LEVELS)),
+    steps = sizer.step_errors(SEQUENCE, MODEL_BALANCE_V, (min(LEVELS), max(LEVELS)),
                                [MODEL_GAIN, MODEL_GAIN], MODEL_BANK["x_parasitic_pf"] * 1e-12,
                                MODEL_INPUT_PF * 1e-12, MODEL_BANK["ch_pf"] * 1e-12)
     return [(before, level, error * 1e6) for before, level, error in steps]

@@ -15,7 +15,7 @@ CASES = comparison.CASES
 OTA = comparison.OTA
 SIZES = comparison.SIZES
 
-FIGURES = ("id_ua", "gm_us", "gds_ns")
+FIGURES = ("id_ua", "gm_us", "gds_nanosiemens")
 GAINS = ("gain_db_0v4", "gain_db_0v9", "gain_db_1v4")    # printed order of the ota bench
 COPIES = 200
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
@@ -257,7 +257,7 @@ def test_operating_deck_reads_triode_gds(runs):
     found = runs[("operating", "tt")]
     drain = single(found, "m1x_v")
     current = single(found, "id_ua_xmm1b") * 1e-6
-    gds = single(found, "gds_ns_xmm1b") * 1e-9
+    gds = single(found, "gds_nanosiemens_xmm1b") * 1e-9
     least = current / (THERMAL_VOLTAGE * math.expm1(drain / THERMAL_VOLTAGE))
     assert least < gds < current / drain
 
@@ -269,7 +269,7 @@ def test_operating_deck_reads_triode_gds(runs):
 @pytest.mark.parametrize("name, figure, corner, expected", DEVICE_CASES)
 def test_device_operating_point(runs, name, figure, corner, expected):
     simulated = single(runs[("operating", corner)], f"{figure}_{name}")
-    tolerance = CONDUCTANCE if figure == "gds_ns" else CURRENT
+    tolerance = CONDUCTANCE if figure == "gds_nanosiemens" else CURRENT
     assert simulated == pytest.approx(expected, rel=tolerance), \
         f"{name} {figure} at {corner}: ngspice {simulated:.4g}, sizer {expected:.4g}"
 

@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from swegm import cli, equations, sizing, tables
+from swegm import cli, equations, sizer, tables
+from swegm.sizer import lookups, search, workers
 
 SPEC = Path("signoff/sample_hold.limits.toml")
 BUDGET = Path("design/sample_hold/budget.toml")
@@ -26,27 +27,27 @@ COMMAND = f"python -m swegm size --ota {DRAWN}"
 
 @pytest.fixture(scope="session")
 def models():
-    corners, _ = sizing.read_spec(SPEC)
-    return sizing.Models(corners)
+    corners, _ = sizer.read_spec(SPEC)
+    return sizer.Models(corners)
 
 
 @pytest.fixture(scope="session")
 def budget(models):
-    _, rows = sizing.read_spec(SPEC)
-    return sizing.read_budget(BUDGET, models.corners, rows)
+    _, rows = sizer.read_spec(SPEC)
+    return sizer.read_budget(BUDGET, models.corners, rows)
 
 
 # The whole search, run once for every test that needs its result
 @pytest.fixture(scope="session")
 def sized(models, budget):
-    return sizing.size(models, budget)
+    return sizer.size(models, budget)
 
 
 # sh_ota as drawn, in the bank the sizer sizes around it
 @pytest.fixture(scope="session")
 def drawn(models, budget):
-    devices, resistors = sizing.read_ota(DRAWN)
-    return sizing.evaluate(models, budget, devices, resistors, DRAWN)
+    devices, resistors = sizer.read_ota(DRAWN)
+    return sizer.evaluate(models, budget, devices, resistors, DRAWN)
 
 
 # ----------------------------------------------------------------------------
@@ -149,24 +150,24 @@ def test_bad_budget_fails_in_one_line(case, tmp_path, capsys):
 
 def test_specification_without_tt_is_refused(tmp_path):
     spec = _edit(SPEC, 'name    = "tt"', 'name    = "typical"', tmp_path / "limits.toml")
-    with pytest.raises(sizing.SizingError, match="no corner tt"):
-        sizing.read_spec(spec)
-    corners, _ = sizing.read_spec(SPEC)
+    with pytest.raises(sizer.SizingError, match="no corner tt"):
+        sizer.read_spec(spec)
+    corners, _ = sizer.read_spec(SPEC)
     assert "tt" in corners
 
 
 def test_offset_factor_of_exactly_one_is_read_and_leaves_no_room_for_cx(tmp_path):
-    corners, rows = sizing.read_spec(SPEC)
+    corners, rows = sizer.read_spec(SPEC)
     exact = _edit(BUDGET, "offset_factor        = 1.1", "offset_factor        = 1",
                   tmp_path / "exact.toml")
     below = _edit(BUDGET, "offset_factor        = 1.1", "offset_factor        = 0.999",
                   tmp_path / "below.toml")
-    budget = sizing.read_budget(exact, corners, rows)
+    budget = sizer.read_budget(exact, corners, rows)
     assert budget.conditions["offset_factor"] == 1.0
-    with pytest.raises(sizing.SizingError, match="offset_factor of 1 leaves no room"):
-        sizing.hold_capacitor(budget)
-    with pytest.raises(sizing.SizingError, match="offset_factor = 0.999 must be at least 1"):
-        sizing.read_budget(below, corners, rows)
+    with pytest.raises(sizer.SizingError, match="offset_factor of 1 leaves no room"):
+        sizer.hold_capacitor(budget)
+    with pytest.raises(sizer.SizingError, match="offset_factor = 0.999 must be at least 1"):
+        sizer.read_budget(below, corners, rows)
 
 
 # The search takes minutes, so a run that gets past the readers is stopped
@@ -234,30 +235,30 @@ def test_missing_mismatch_record_fails(tmp_path, capsys):
     ({"tt": 2.0, "slow_cold": 1.0}, "min", "slow_cold"),
 ])
 def test_worst_corner_in_both_orders(values, sense, corner):
-    assert sizing.worst(values, sense) == (corner, values[corner])
+    assert sizer.worst(values, sense) == (corner, values[corner])
 
 
 @pytest.mark.parametrize("values, sense", [
     ({}, "max"), ({"tt": math.nan}, "max"), ({"tt": "1"}, "min"), ({"tt": 1.0}, "largest")])
 def test_worst_corner_refuses_bad_input(values, sense):
-    with pytest.raises(sizing.SizingError):
-        sizing.worst(values, sense)
+    with pytest.raises(sizer.SizingError):
+        sizer.worst(values, sense)
 
 
 def test_shortfall_ranks_fewer_and_smaller_misses_first():
     small = [("settling_ns", "tt", 2100.0, 2000.0)]
     large = [("settling_ns", "tt", 4000.0, 2000.0)]
     two = [("settling_ns", "tt", 2001.0, 2000.0), ("noise_uv", "tt", 151.0, 150.0)]
-    assert sizing.shortfall(small) < sizing.shortfall(large)
-    assert sizing.shortfall(large) < sizing.shortfall(two)
-    assert sorted([large, small], key=sizing.shortfall)[0] is small
-    assert sorted([small, large], key=sizing.shortfall)[0] is small
+    assert sizer.shortfall(small) < sizer.shortfall(large)
+    assert sizer.shortfall(large) < sizer.shortfall(two)
+    assert sorted([large, small], key=sizer.shortfall)[0] is small
+    assert sorted([small, large], key=sizer.shortfall)[0] is small
 
 
 def test_margin_short_by_a_tenth_counts_as_much_as_current_over_by_a_tenth():
     margin = [("phase_margin_deg", "slow_cold", 54.0, 60.0)]
     current = [("supply_current_ua", "fast_hot", 11.0, 10.0)]
-    assert sizing.shortfall(margin) == pytest.approx(sizing.shortfall(current))
+    assert sizer.shortfall(margin) == pytest.approx(sizer.shortfall(current))
 
 
 # ----------------------------------------------------------------------------
@@ -281,65 +282,65 @@ def _ticks_for(budget, ch, resistance):
 
 
 def _switches(models, budget, ch):
-    return sizing.size_switches(models, budget, ch, budget.conditions["reset_level_v"],
-                                sizing.SWITCH_CROSSING)
+    return sizer.size_switches(models, budget, ch, budget.conditions["reset_level_v"],
+                                sizer.SWITCH_CROSSING)
 
 
 def test_window_just_too_short_for_the_source_resistance_fails(models, budget):
     # The window below which no switch width can help, from the source alone
-    ch = sizing.hold_capacitor(budget)
+    ch = sizer.hold_capacitor(budget)
     least = _ticks_for(budget, ch, budget.conditions["source_ohm"])
-    with pytest.raises(sizing.BudgetError) as caught:
+    with pytest.raises(sizer.BudgetError) as caught:
         _switches(models, _window(budget, least * (1 - 1e-6)), ch)
     assert caught.value.budget == "tracking_ticks"
     switches = _switches(models, _window(budget, least * (1 + 1e-6)), ch)
-    assert all(switches[name]["n"].w > 100 * sizing.FINGER_MIN for name in TRACKING)
+    assert all(switches[name]["n"].w > 100 * sizer.FINGER_MIN for name in TRACKING)
 
 
 def test_window_just_long_enough_keeps_the_switches_at_the_floor(models, budget):
     # Each tracking switch at the floor width has a resistance that must fit
     # its share of what the window leaves beside the source.
-    ch = sizing.hold_capacitor(budget)
+    ch = sizer.hold_capacitor(budget)
     conditions = budget.conditions
     corner = models.corners[budget.tracking_corner]
     levels = [conditions[key] for key in ("input_low_v", "input_middle_v", "input_high_v")]
 
     def floor(kinds, boost=False):
-        parts = {kind: sizing.Device(f"{kind}fet_01v8", sizing.FINGER_MIN, sizing.SWITCH_LENGTH)
+        parts = {kind: sizer.Device(f"{kind}fet_01v8", sizer.FINGER_MIN, sizer.SWITCH_LENGTH)
                  for kind in kinds}
         return {**parts, "boost": True} if boost else parts
 
     resistance = {
-        "s1": max(sizing.switch_resistance(models, corner, floor("n", True), level)
+        "s1": max(sizer.switch_resistance(models, corner, floor("n", True), level)
                   for level in levels),
-        "seq": sizing.switch_resistance(models, corner, floor("np"), conditions["reset_level_v"]),
-        "s1_prime": sizing.switch_resistance(models, corner, floor("n"), 0.0),
+        "seq": sizer.switch_resistance(models, corner, floor("np"), conditions["reset_level_v"]),
+        "s1_prime": sizer.switch_resistance(models, corner, floor("n"), 0.0),
     }
-    needed = max(resistance[name] / share for name, share in sizing.TRACK_SHARES.items())
+    needed = max(resistance[name] / share for name, share in sizer.TRACK_SHARES.items())
     enough = _ticks_for(budget, ch, needed + conditions["source_ohm"])
 
     switches = _switches(models, _window(budget, enough * (1 + 1e-6)), ch)
     widths = {name: [part.w for kind, part in switches[name].items() if kind in "np"]
               for name in TRACKING}
-    assert all(width == sizing.FINGER_MIN for name in TRACKING for width in widths[name]), widths
+    assert all(width == sizer.FINGER_MIN for name in TRACKING for width in widths[name]), widths
 
     switches = _switches(models, _window(budget, enough * (1 - 1e-6)), ch)
     widened = [name for name in TRACKING
-               if any(switches[name][kind].w > sizing.FINGER_MIN for kind in "np"
+               if any(switches[name][kind].w > sizer.FINGER_MIN for kind in "np"
                       if kind in switches[name])]
     assert widened, "no switch was widened for a window just too short for the floor"
 
 
 def test_window_too_short_stops_the_search_at_once(models, budget, monkeypatch):
-    ch = sizing.hold_capacitor(budget)
+    ch = sizer.hold_capacitor(budget)
     short = _window(budget, _ticks_for(budget, ch, budget.conditions["source_ohm"]) / 2)
 
     def sized(*arguments):
         pytest.fail("an OTA was sized before the tracking window was checked")
 
-    monkeypatch.setattr(sizing, "size_ota", sized)
-    with pytest.raises(sizing.BudgetError, match="budget tracking_ticks is not met"):
-        sizing.size(models, short)
+    monkeypatch.setattr(search, "size_ota", sized)
+    with pytest.raises(sizer.BudgetError, match="budget tracking_ticks is not met"):
+        sizer.size(models, short)
 
 
 # ----------------------------------------------------------------------------
@@ -350,25 +351,25 @@ def test_window_too_short_stops_the_search_at_once(models, budget, monkeypatch):
 def test_screening_takes_the_corners_of_the_lowest_supply(order):
     supplies = [("typical", 1.8), ("low_a", 1.71), ("high", 1.89), ("low_b", 1.71),
                 ("middle", 1.75)][::order]
-    corners = {name: sizing.Corner(name, "tt", vdd, 27.0) for name, vdd in supplies}
-    assert sizing.screening_corners(corners) == ["low_a", "low_b"][::order]
+    corners = {name: sizer.Corner(name, "tt", vdd, 27.0) for name, vdd in supplies}
+    assert sizer.screening_corners(corners) == ["low_a", "low_b"][::order]
 
 
 def test_sizer_screens_at_slow_hot_and_slow_cold(models, budget, monkeypatch):
     # Two points of least current keep the run short, and the report line
     # names the corners the points were screened at.
-    points = sizing.candidates()[:2]
-    monkeypatch.setattr(sizing, "candidates", lambda: points)
+    points = sizer.candidates()[:2]
+    monkeypatch.setattr(search, "candidates", lambda: points)
     screened = []
-    figures = sizing.corner_figures
+    figures = sizer.corner_figures
 
     def recorded(models, corner, design, budget, **options):
         screened.append(corner.name)
         return figures(models, corner, design, budget, **options)
 
-    monkeypatch.setattr(sizing, "corner_figures", recorded)
+    monkeypatch.setattr(search, "corner_figures", recorded)
     lines = []
-    sizing.size(models, budget, report=lines.append, finalists=1, jobs=1)
+    sizer.size(models, budget, report=lines.append, finalists=1, jobs=1)
     assert screened[:4] == ["slow_hot", "slow_cold"] * 2
     assert len(lines) == 1 and lines[0].startswith("size: 2 of 2 candidates sized")
     assert lines[0].endswith(" at slow_hot and slow_cold")
@@ -381,7 +382,7 @@ def test_sizer_screens_at_slow_hot_and_slow_cold(models, budget, monkeypatch):
 # Ten points spread over the search, three of which cannot be sized, and one
 # of them twice, so two points tie
 def _few_points(order):
-    points = sizing.candidates()[75::151]
+    points = sizer.candidates()[75::151]
     return (points + [points[3]])[::order]
 
 
@@ -403,12 +404,12 @@ def test_parallel_search_gives_the_serial_design(kind, order, models, budget, mo
     if kind == "slack":
         used = _slack(budget)
         used.hold.update(pedestal_mv=0.0, offset_3sigma_mv=budget.hold["offset_3sigma_mv"])
-    monkeypatch.setattr(sizing, "candidates", lambda: points)
+    monkeypatch.setattr(search, "candidates", lambda: points)
     serial, parallel = [], []
-    expected = sizing.size(models, used, report=serial.append, finalists=6, jobs=1)
+    expected = sizer.size(models, used, report=serial.append, finalists=6, jobs=1)
     assert bool(expected[2]) == (kind == "given")
 
-    figures = sizing.corner_figures
+    figures = sizer.corner_figures
     parent = os.getpid()
 
     def delayed(models, corner, design, budget, **options):
@@ -416,8 +417,8 @@ def test_parallel_search_gives_the_serial_design(kind, order, models, budget, mo
             time.sleep(0.2)
         return figures(models, corner, design, budget, **options)
 
-    monkeypatch.setattr(sizing, "corner_figures", delayed)
-    found = sizing.size(models, used, report=parallel.append, finalists=6, jobs=3)
+    monkeypatch.setattr(search, "corner_figures", delayed)
+    found = sizer.size(models, used, report=parallel.append, finalists=6, jobs=3)
     assert _point_of(found[0]) == _point_of(expected[0])
     assert found[0] == expected[0]
     assert found[1] == expected[1]
@@ -433,38 +434,38 @@ def _threads_after_blas(search, size):
 
 
 def test_search_workers_run_one_thread_each():
-    counts = [get() for get, _ in sizing.openblas()]
+    counts = [get() for get, _ in sizer.openblas()]
     assert counts and all(count >= 1 for count in counts)
-    with sizing.Runner(2, {}) as run:
+    with sizer.Runner(2, {}) as run:
         assert list(run(_threads_after_blas, [400] * 4, 1)) == [1] * 4
-    assert [get() for get, _ in sizing.openblas()] == counts
+    assert [get() for get, _ in sizer.openblas()] == counts
 
 
 def test_openblas_without_a_thread_count_fails(monkeypatch):
-    monkeypatch.setattr(sizing, "OPENBLAS_NAMES", ("no_such_{}_function",))
-    with pytest.raises(sizing.SizingError, match="cannot set the thread count of .*openblas"):
-        sizing.openblas()
+    monkeypatch.setattr(workers, "OPENBLAS_NAMES", ("no_such_{}_function",))
+    with pytest.raises(sizer.SizingError, match="cannot set the thread count of .*openblas"):
+        sizer.openblas()
 
 
 def test_stopped_worker_fails_the_search(models, budget, monkeypatch):
     points = _few_points(1)[:4]
-    monkeypatch.setattr(sizing, "candidates", lambda: points)
-    monkeypatch.setattr(sizing, "corner_figures", lambda *arguments: os._exit(3))
-    with pytest.raises(sizing.SizingError, match="a search worker stopped"):
-        sizing.size(models, budget, jobs=2)
+    monkeypatch.setattr(search, "candidates", lambda: points)
+    monkeypatch.setattr(search, "corner_figures", lambda *arguments: os._exit(3))
+    with pytest.raises(sizer.SizingError, match="a search worker stopped"):
+        sizer.size(models, budget, jobs=2)
 
 
 def test_worker_that_stops_as_it_starts_fails(monkeypatch):
-    monkeypatch.setattr(sizing, "_start_worker", lambda search: os._exit(3))
-    with pytest.raises(sizing.SizingError, match="a search worker stopped as it started"):
-        with sizing.Runner(2, {}):
+    monkeypatch.setattr(workers, "_start_worker", lambda search: os._exit(3))
+    with pytest.raises(sizer.SizingError, match="a search worker stopped as it started"):
+        with sizer.Runner(2, {}):
             pass
 
 
 @pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
 def test_bad_worker_count_is_refused(jobs, models, budget):
-    with pytest.raises(sizing.SizingError, match="must be a whole number of at least 1"):
-        sizing.size(models, budget, jobs=jobs)
+    with pytest.raises(sizer.SizingError, match="must be a whole number of at least 1"):
+        sizer.size(models, budget, jobs=jobs)
 
 
 def test_command_refuses_no_workers(tmp_path, capsys):
@@ -499,14 +500,14 @@ def _set(budget, name, value):
         budget.limits[name] = value
 
 
-BUDGETED = [check[0] for check in sizing.CHECKS if check[0] != "fold_current"]
+BUDGETED = [check[0] for check in sizer.CHECKS if check[0] != "fold_current"]
 
 
 @pytest.mark.parametrize("name", BUDGETED)
 def test_budget_just_past_the_figure_fails_with_its_name(name, sized, budget):
     design, found, _ = sized
-    figure, sense = {check[0]: (check[1], check[2]) for check in sizing.CHECKS}[name]
-    _, value = sizing.worst({corner: figure(figures, budget) for corner, figures in found.items()},
+    figure, sense = {check[0]: (check[1], check[2]) for check in sizer.CHECKS}[name]
+    _, value = sizer.worst({corner: figure(figures, budget) for corner, figures in found.items()},
                             sense)
     if not math.isfinite(value) or value == 0:
         pytest.fail(f"{name} has no finite figure ({value}) to set a budget beside")
@@ -514,32 +515,32 @@ def test_budget_just_past_the_figure_fails_with_its_name(name, sized, budget):
     past, inside = _slack(budget), _slack(budget)
     _set(past, name, value * (1 - tighter) if value > 0 else value * (1 + tighter))
     _set(inside, name, value * (1 + tighter) if value > 0 else value * (1 - tighter))
-    with pytest.raises(sizing.BudgetError) as caught:
-        sizing.check(design, found, past)
+    with pytest.raises(sizer.BudgetError) as caught:
+        sizer.check(design, found, past)
     assert caught.value.budget == name
     assert f"budget {name} is not met" in str(caught.value)
-    sizing.check(design, found, inside)
+    sizer.check(design, found, inside)
 
 
 @pytest.mark.parametrize("name, index", [("ota_gate_area_um2", 0), ("capacitor_area_um2", 1)])
 def test_area_budget_just_past_fails_with_its_name(name, index, sized, budget):
     design, found, _ = sized
-    value = sizing.area(design, budget)[index]
+    value = sizer.area(design, budget)[index]
     past, inside = _slack(budget), _slack(budget)
     past.limits[name] = value * 0.999
     inside.limits[name] = value * 1.001
-    with pytest.raises(sizing.BudgetError) as caught:
-        sizing.check(design, found, past)
+    with pytest.raises(sizer.BudgetError) as caught:
+        sizer.check(design, found, past)
     assert caught.value.budget == name
-    sizing.check(design, found, inside)
+    sizer.check(design, found, inside)
 
 
 def test_unmet_budget_stops_the_sizer_without_writing(sized, tmp_path, capsys, monkeypatch):
     design, found, missed = sized
-    monkeypatch.setattr(sizing, "size", lambda *arguments, **options: sized)
+    monkeypatch.setattr(sizer, "size", lambda *arguments, **options: sized)
     status, error, output = _run_size(tmp_path, capsys)
     if missed:
-        names, _ = sizing.unmet(missed)
+        names, _ = sizer.unmet(missed)
         assert status == 1 and len(error) == 1
         assert error[0].startswith(f"swegm size: budget {', '.join(names)} cannot be met")
         assert not output.exists()
@@ -568,39 +569,39 @@ HAND_STEPS_MV = [
 
 
 def test_gain_error_of_the_hold_steps_by_hand():
-    steps = sizing.step_errors(equations.hold_levels(0.4, 0.9, 1.4), **HAND)
+    steps = sizer.step_errors(equations.hold_levels(0.4, 0.9, 1.4), **HAND)
     assert [step[:2] for step in steps] == [step[:2] for step in HAND_STEPS_MV]
     for (before, level, error), (_, _, expected) in zip(steps, HAND_STEPS_MV):
         assert error * 1e3 == pytest.approx(expected, rel=1e-9, abs=0), (before, level)
-    assert sizing.worst_step(steps) == steps[3]
+    assert sizer.worst_step(steps) == steps[3]
     assert steps[3][2] == pytest.approx(3.01333e-3, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_step_takes_the_largest_error_of_either_sign(order):
     steps = [(0.9, 0.4, -2e-4), (0.4, 1.4, 3e-4), (1.4, 0.4, -3.5e-4)][::order]
-    assert sizing.worst_step(steps) == (1.4, 0.4, -3.5e-4)
-    assert sizing.worst_step(steps[:2] if order == 1 else steps[1:]) == (0.4, 1.4, 3e-4)
+    assert sizer.worst_step(steps) == (1.4, 0.4, -3.5e-4)
+    assert sizer.worst_step(steps[:2] if order == 1 else steps[1:]) == (0.4, 1.4, 3e-4)
 
 
 @pytest.mark.parametrize("steps", [[], [(0.4, 1.4, math.nan)], [(0.4, 1.4, "3e-4")]],
                          ids=["none", "nan", "text"])
 def test_worst_step_refuses_bad_input(steps):
-    with pytest.raises(sizing.SizingError):
-        sizing.worst_step(steps)
+    with pytest.raises(sizer.SizingError):
+        sizer.worst_step(steps)
 
 
 @pytest.mark.parametrize("change", [dict(gains=[1000, 0]), dict(balance=0.3),
                                     dict(balance=1.5)], ids=["no gain", "low", "high"])
 def test_steps_off_the_gain_profile_are_unbounded(change):
-    steps = sizing.step_errors((0.9, 0.4, 1.4), **{**HAND, **change})
+    steps = sizer.step_errors((0.9, 0.4, 1.4), **{**HAND, **change})
     assert [error for _, _, error in steps] == [math.inf, math.inf]
-    assert sizing.worst_step(steps)[2] == math.inf
+    assert sizer.worst_step(steps)[2] == math.inf
 
 
 def test_level_sequence_needs_two_levels():
-    with pytest.raises(sizing.SizingError, match="two levels"):
-        sizing.step_errors((0.9,), **HAND)
+    with pytest.raises(sizer.SizingError, match="two levels"):
+        sizer.step_errors((0.9,), **HAND)
 
 
 def test_drawn_hold_error_adds_every_term(drawn, budget):
@@ -621,9 +622,9 @@ def test_drawn_hold_error_adds_every_term(drawn, budget):
 
 def test_drawn_hold_error_is_printed_term_by_term(drawn, models, budget):
     design, found, missed = drawn
-    written = tomllib.loads(sizing.render(design, found, missed, budget, models, COMMAND))
+    written = tomllib.loads(sizer.render(design, found, missed, budget, models, COMMAND))
     terms = written["hold_error"]
-    corner, total = sizing.worst({name: figures["hold_error_mv"]
+    corner, total = sizer.worst({name: figures["hold_error_mv"]
                                   for name, figures in found.items()}, "max")
     assert terms["corner"] == corner
     assert terms["total_mv"] == pytest.approx(total, rel=1e-4)
@@ -631,7 +632,7 @@ def test_drawn_hold_error_is_printed_term_by_term(drawn, models, budget):
     assert terms["total_mv"] == pytest.approx(sum(terms[part] for part in parts), rel=1e-4)
     assert (terms["pedestal_mv"], terms["residue_mv"], terms["budget_mv"]) \
         == (budget.hold["pedestal_mv"], budget.hold["residue_mv"], budget.hold["total_mv"])
-    assert terms["met"] == ("hold_error.total_mv" not in sizing.unmet(missed)[0])
+    assert terms["met"] == ("hold_error.total_mv" not in sizer.unmet(missed)[0])
     assert len(terms["gain_error_step_v"]) == 2
     assert set(terms["balance_v"]) == set(found)
     steps = terms["step_error_uv"]
@@ -647,7 +648,7 @@ def test_drawn_hold_error_is_printed_term_by_term(drawn, models, budget):
 # ----------------------------------------------------------------------------
 
 def _on_grid(value):
-    return abs(value / sizing.GRID - round(value / sizing.GRID)) < 1e-6
+    return abs(value / sizer.GRID - round(value / sizer.GRID)) < 1e-6
 
 
 def test_sizes_lie_on_the_grid_and_in_the_tables(sized):
@@ -661,7 +662,7 @@ def test_sizes_lie_on_the_grid_and_in_the_tables(sized):
     for name, part in parts.items():
         assert _on_grid(part.finger) and _on_grid(part.l), name
         assert lengths[0] <= part.l <= lengths[1], name
-        assert part.finger >= sizing.FINGER_MIN, name
+        assert part.finger >= sizer.FINGER_MIN, name
     for name, length in design.resistors.items():
         assert length > 1 and _on_grid(length), name
     for corner, figures in found.items():
@@ -672,22 +673,22 @@ def test_sizes_lie_on_the_grid_and_in_the_tables(sized):
 
 def test_every_figure_meets_its_budget_or_the_sizer_names_it(sized, budget):
     design, found, missed = sized
-    assert set(found) == set(sizing.read_spec(SPEC)[0])
-    listed = sizing.misses(design, found, budget)
+    assert set(found) == set(sizer.read_spec(SPEC)[0])
+    listed = sizer.misses(design, found, budget)
     assert listed == missed
     if missed:
-        names, details = sizing.unmet(missed)
+        names, details = sizer.unmet(missed)
         for name in names:
             assert name in details
-        with pytest.raises(sizing.BudgetError):
-            sizing.check(design, found, budget)
+        with pytest.raises(sizer.BudgetError):
+            sizer.check(design, found, budget)
     else:
-        sizing.check(design, found, budget)
+        sizer.check(design, found, budget)
 
 
 def test_committed_sizes_are_those_the_sizer_writes(drawn, models, budget):
     design, found, missed = drawn
-    text = sizing.render(design, found, missed, budget, models, COMMAND)
+    text = sizer.render(design, found, missed, budget, models, COMMAND)
     assert SIZES.read_text() == text, f"rerun {COMMAND} and commit the file"
     first = text.splitlines()[0]
     assert first.startswith("# Generated by") and COMMAND in first
@@ -761,21 +762,21 @@ def _coefficient_case(drawn, budget, limit):
 
 def test_budget_missed_only_with_the_coefficient_is_listed_not_failed(drawn, budget, models):
     design, found, _ = drawn
-    plain = sizing.worst({corner: figures["supply_current_ua"]
+    plain = sizer.worst({corner: figures["supply_current_ua"]
                           for corner, figures in found.items()}, "max")[1]
-    declared = sizing.worst({corner: figures["coefficient"]["supply_current_ua"]
+    declared = sizer.worst({corner: figures["coefficient"]["supply_current_ua"]
                              for corner, figures in found.items()}, "max")[1]
     assert declared > plain * 1.01
 
     # between the two, the budget is met as ngspice simulates and listed with the coefficient
     # The drawn OTA misses the slewing rule, which the slack budget keeps.
     design, found, case = _coefficient_case(drawn, budget, (plain + declared) / 2)
-    plain_misses = sizing.misses(design, found, case)
+    plain_misses = sizer.misses(design, found, case)
     assert [miss[0] for miss in plain_misses] == ["slewing_share"]
-    everything, only = sizing.coefficient_misses(design, found, case)
+    everything, only = sizer.coefficient_misses(design, found, case)
     assert [miss[:2] for miss in only] == [("supply_current_ua", "fast_hot")]
     assert [miss[0] for miss in everything] == ["supply_current_ua", "slewing_share"]
-    written = tomllib.loads(sizing.render(design, found, plain_misses, case, models, COMMAND))
+    written = tomllib.loads(sizer.render(design, found, plain_misses, case, models, COMMAND))
     assert written["sizer"]["unmet"] == ["slewing_share"]
     assert written["sizer"]["unmet_with_coefficient"] == ["supply_current_ua"]
     assert written["expected"]["supply_current_ua"]["met"] is True
@@ -785,27 +786,27 @@ def test_budget_missed_only_with_the_coefficient_is_listed_not_failed(drawn, bud
 
     # just above the figure with the coefficient, nothing is listed
     design, found, case = _coefficient_case(drawn, budget, declared * 1.001)
-    everything, only = sizing.coefficient_misses(design, found, case)
+    everything, only = sizer.coefficient_misses(design, found, case)
     assert [miss[0] for miss in everything] == ["slewing_share"] and only == []
 
     # just below the plain figure, it is missed both ways and listed once, as unmet
     design, found, case = _coefficient_case(drawn, budget, plain * 0.999)
-    everything, only = sizing.coefficient_misses(design, found, case)
+    everything, only = sizer.coefficient_misses(design, found, case)
     assert [miss[0] for miss in everything] == ["supply_current_ua", "slewing_share"]
     assert only == []
-    with pytest.raises(sizing.BudgetError, match="supply_current_ua"):
-        sizing.check(design, found, case)
+    with pytest.raises(sizer.BudgetError, match="supply_current_ua"):
+        sizer.check(design, found, case)
 
 
 def test_command_prints_both_figures(tmp_path, capsys):
     output = tmp_path / "sizes.toml"
     assert cli.main(["size", "--ota", str(DRAWN), "--output", str(output)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    for name in sizing.COEFFICIENT_FIGURES:
+    for name in sizer.COEFFICIENT_FIGURES:
         assert any(re.match(rf"size: {name} \S+ \S* ?at \w+, with the resistor coefficient ",
                             line) for line in printed), name
     written = tomllib.loads(output.read_text())
-    for name in sizing.COEFFICIENT_FIGURES:
+    for name in sizer.COEFFICIENT_FIGURES:
         assert {"tt", "worst", "corner"} <= set(written["expected"][name + "_tc"])
     for name in ("gain_db_0v4", "gain_db_1v4"):
         table = written["expected"][name + "_tc"]
@@ -851,12 +852,12 @@ def test_bad_ota_fails_in_one_line(case, tmp_path, capsys):
 
 
 def test_drawn_ota_reads_its_stacked_mirror():
-    devices, resistors = sizing.read_ota(DRAWN)
+    devices, resistors = sizer.read_ota(DRAWN)
     mirror = devices["mirror"]
-    assert isinstance(mirror, sizing.Stack)
+    assert isinstance(mirror, sizer.Stack)
     assert (mirror.w, mirror.l, mirror.area) == (16.0, 40.0, 640.0)
     assert resistors == {"xrb": 38.0, "xrp": 60.0, "xrn": 80.0}
-    assert set(sizing.instances(devices)) >= {"xmm1a", "xmm1b", "xmm2a", "xmm2b", "xms1a"}
+    assert set(sizer.instances(devices)) >= {"xmm1a", "xmm1b", "xmm2a", "xmm2b", "xms1a"}
 
 
 # ----------------------------------------------------------------------------
@@ -865,11 +866,11 @@ def test_drawn_ota_reads_its_stacked_mirror():
 
 def test_stack_carries_the_current_it_was_solved_for(models):
     corner = models.corners["tt"]
-    stack = sizing.Stack(sizing.Device("nfet_01v8", 16.0, 20.0, 2),
-                         sizing.Device("nfet_01v8", 16.0, 20.0, 2))
+    stack = sizer.Stack(sizer.Device("nfet_01v8", 16.0, 20.0, 2),
+                         sizer.Device("nfet_01v8", 16.0, 20.0, 2))
     for current in (0.5e-6, 1e-6, 2e-6):
-        gate = sizing.gate_voltage(models, corner, stack, current, 0.2)
-        point = sizing.small_signal(models, corner, stack, gate, 0.2)
+        gate = sizer.gate_voltage(models, corner, stack, current, 0.2)
+        point = sizer.small_signal(models, corner, stack, gate, 0.2)
         assert point["id"] == pytest.approx(current, rel=1e-3, abs=0)
         assert point["parts"]["upper"]["id"] == pytest.approx(current, rel=1e-3, abs=0)
         assert 0 < point["node"] < 0.2 - tables.DRAIN[0]
@@ -881,17 +882,17 @@ def test_stack_of_two_long_devices_acts_as_one_of_twice_the_length(models):
     # output conductance is near that of the longer device. The kit models
     # the two lengths with parameters of their own, so gm is held to 10%.
     corner = models.corners["tt"]
-    half = sizing.Device("nfet_01v8", 10.0, 10.0)
-    stack = sizing.Stack(half, half)
-    whole = sizing.Device("nfet_01v8", 10.0, 20.0)
-    gate = sizing.gate_voltage(models, corner, stack, 1e-6, 0.4)
-    single = sizing.gate_voltage(models, corner, whole, 1e-6, 0.4)
+    half = sizer.Device("nfet_01v8", 10.0, 10.0)
+    stack = sizer.Stack(half, half)
+    whole = sizer.Device("nfet_01v8", 10.0, 20.0)
+    gate = sizer.gate_voltage(models, corner, stack, 1e-6, 0.4)
+    single = sizer.gate_voltage(models, corner, whole, 1e-6, 0.4)
     assert gate == pytest.approx(single, abs=0.01)
-    ours = sizing.small_signal(models, corner, stack, gate, 0.4)
-    theirs = sizing.small_signal(models, corner, whole, single, 0.4)
+    ours = sizer.small_signal(models, corner, stack, gate, 0.4)
+    theirs = sizer.small_signal(models, corner, whole, single, 0.4)
     assert ours["gm"] == pytest.approx(theirs["gm"], rel=0.1, abs=0)
     assert ours["gds"] == pytest.approx(theirs["gds"], rel=0.5, abs=0)
-    assert ours["gds"] < 0.5 * sizing.small_signal(models, corner, half, gate, 0.4)["gds"]
+    assert ours["gds"] < 0.5 * sizer.small_signal(models, corner, half, gate, 0.4)["gds"]
 
 
 def test_lower_device_meets_the_table_at_its_edge(models):
@@ -899,14 +900,14 @@ def test_lower_device_meets_the_table_at_its_edge(models):
     # takes over, so current and slopes must join the table there, and the
     # current must vanish with the drain voltage.
     corner = models.corners["tt"]
-    part = sizing.Device("nfet_01v8", 16.0, 20.0, 2)
+    part = sizer.Device("nfet_01v8", 16.0, 20.0, 2)
     edge = tables.DRAIN[0]
     for vgs in (0.5, 0.6, 0.7):
-        below = sizing._lower(models, corner, part, vgs, edge - 1e-9)
-        above = sizing._lower(models, corner, part, vgs, edge)
+        below = lookups._lower(models, corner, part, vgs, edge - 1e-9)
+        above = lookups._lower(models, corner, part, vgs, edge)
         assert below["id"] == pytest.approx(above["id"], rel=1e-6, abs=0)
         assert below["gm"] == pytest.approx(above["gm"], rel=0.03, abs=0)
-        assert sizing._lower_current(models, corner, part, vgs, 1e-6) < 1e-3 * above["id"]
+        assert lookups._lower_current(models, corner, part, vgs, 1e-6) < 1e-3 * above["id"]
 
 
 def test_lower_device_slopes_match_its_current(models):
@@ -914,23 +915,23 @@ def test_lower_device_slopes_match_its_current(models):
     # The tables' stored gm and the slope of their interpolated current
     # differ by up to 0.6%, and the split takes differences of them.
     corner = models.corners["tt"]
-    part = sizing.Device("nfet_01v8", 16.0, 20.0, 2)
+    part = sizer.Device("nfet_01v8", 16.0, 20.0, 2)
     step = 1e-4
     for vgs, node in ((0.55, 0.02), (0.66, 0.037), (0.75, 0.03)):
-        found = sizing._lower(models, corner, part, vgs, node)
-        slope_gate = (sizing._lower_current(models, corner, part, vgs + step, node)
-                      - sizing._lower_current(models, corner, part, vgs - step, node)) / (2 * step)
-        slope_drain = (sizing._lower_current(models, corner, part, vgs, node + step)
-                       - sizing._lower_current(models, corner, part, vgs, node - step)) / (2 * step)
+        found = lookups._lower(models, corner, part, vgs, node)
+        slope_gate = (lookups._lower_current(models, corner, part, vgs + step, node)
+                      - lookups._lower_current(models, corner, part, vgs - step, node)) / (2 * step)
+        slope_drain = (lookups._lower_current(models, corner, part, vgs, node + step)
+                       - lookups._lower_current(models, corner, part, vgs, node - step)) / (2 * step)
         assert found["gm"] == pytest.approx(slope_gate, rel=0.03, abs=0)
         assert found["gds"] == pytest.approx(slope_drain, rel=0.03, abs=0)
 
 
 def test_short_stack_is_refused(models):
     corner = models.corners["tt"]
-    short = sizing.Device("nfet_01v8", 10.0, 1.0)
-    with pytest.raises(sizing.SizingError, match="too short"):
-        sizing.gate_voltage(models, corner, sizing.Stack(short, short), 1e-6, 0.3)
+    short = sizer.Device("nfet_01v8", 10.0, 1.0)
+    with pytest.raises(sizer.SizingError, match="too short"):
+        sizer.gate_voltage(models, corner, sizer.Stack(short, short), 1e-6, 0.3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -939,6 +940,6 @@ def test_unmet_names_keep_one_order(order):
     # reach the file.
     found = [("slewing_share", "tt", 0.3, 0.25), ("ota_gate_area_um2", "layout", 9e3, 8e3),
              ("settling_ns", "slow_cold", 4e3, 2e3)][::order]
-    names, details = sizing.unmet(found)
+    names, details = sizer.unmet(found)
     assert names == ["settling_ns", "ota_gate_area_um2", "slewing_share"]
     assert details.index("ota_gate_area_um2") < details.index("slewing_share")

@@ -52,7 +52,7 @@ let gm = 1e6 * {{ device }}[gm]
 let gds = 1e9 * {{ device }}[gds]
 echo "id_ua_{{ name }} = $&current"
 echo "gm_us_{{ name }} = $&gm"
-echo "gds_ns_{{ name }} = $&gds"
+echo "gds_nanosiemens_{{ name }} = $&gds"
 {% endfor %}
 
 * ----------------------------------------------------------------------------
