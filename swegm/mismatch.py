@@ -237,8 +237,7 @@ def load(folder=tables.FOLDER, kit=tables.KIT):
     """Pelgrom coefficients by device, as in tables.DEVICES."""
     expected = expected_record(kit)
     path = Path(folder) / NAME
-    record = tables.read_json(path, "mismatch record", MismatchError)
-    tables.check_record(record, expected, path, "mismatch record", MismatchError)
+    record = tables.read_json(path, "mismatch record", MismatchError, expected)
 
     found = {}
     try:

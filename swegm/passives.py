@@ -486,10 +486,8 @@ class Passives:
 
 
 def load(folder=tables.FOLDER, kit=tables.KIT):
-    expected = expected_record(kit)
     path = Path(folder) / NAME
-    record = tables.read_json(path, "passives record", PassivesError)
-    tables.check_record(record, expected, path, "passives record", PassivesError)
+    record = tables.read_json(path, "passives record", PassivesError, expected_record(kit))
 
     try:
         figures = [value for corner in CORNERS for value in (

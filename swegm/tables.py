@@ -207,7 +207,8 @@ def write_json(path, record):
     return path
 
 
-def read_json(path, what, error=None):
+def read_json(path, what, error=None, expected=None):
+    """A JSON record, refused when it differs from an expected record."""
     error = error or TableError
     path = Path(path)
     if not path.is_file():
@@ -218,6 +219,8 @@ def read_json(path, what, error=None):
         raise error(f"{what} {path} is unreadable ({failure}), rebuild it with make tables") from None
     if not isinstance(record, dict):
         raise error(f"{what} {path} holds no record, rebuild it with make tables")
+    if expected is not None:
+        check_record(record, expected, path, what, error)
     return record
 
 

@@ -41,25 +41,32 @@ def area(design, budget):
     return gates, plates * budget.conditions["capacitor_array"]
 
 
+def _figure(name):
+    return lambda figures, budget: figures[name]
+
+
+def _hold(name):
+    return lambda budget: budget.hold[name]
+
+
+def _limit(name):
+    return lambda budget: budget.limits[name]
+
+
+# budget name, figure, sense and bound
 CHECKS = (
-    ("hold_error.offset_3sigma_mv", lambda figures, budget: figures["offset_3sigma_mv"], "max",
-     lambda budget: budget.hold["offset_3sigma_mv"]),
-    ("hold_error.gain_error_mv", lambda figures, budget: figures["gain_error_mv"], "max",
-     lambda budget: budget.hold["gain_error_mv"]),
-    ("hold_error.residue_mv", lambda figures, budget: figures["residue_mv"], "max",
-     lambda budget: budget.hold["residue_mv"]),
-    ("hold_error.total_mv", lambda figures, budget: figures["hold_error_mv"], "max",
-     lambda budget: budget.hold["total_mv"]),
+    ("hold_error.offset_3sigma_mv", _figure("offset_3sigma_mv"), "max", _hold("offset_3sigma_mv")),
+    ("hold_error.gain_error_mv",    _figure("gain_error_mv"),    "max", _hold("gain_error_mv")),
+    ("hold_error.residue_mv",       _figure("residue_mv"),       "max", _hold("residue_mv")),
+    ("hold_error.total_mv",         _figure("hold_error_mv"),    "max", _hold("total_mv")),
     ("gain_db", lambda figures, budget: min(figures["gain_db_0v4"], figures["gain_db_1v4"]),
-     "min", lambda budget: budget.limits["gain_db"]),
-    ("settling_ns", lambda figures, budget: figures["settling_ns"], "max",
-     lambda budget: budget.limits["settling_ns"]),
-    ("phase_margin_deg", lambda figures, budget: figures["phase_margin_deg"], "min",
-     lambda budget: budget.limits["phase_margin_deg"]),
-    ("noise_uv", lambda figures, budget: figures["noise_uv"], "max",
-     lambda budget: budget.limits["noise_uv"]),
-    ("supply_current_ua", lambda figures, budget: figures["supply_current_ua"], "max",
-     lambda budget: budget.limits["supply_current_ua"]),
+     "min", _limit("gain_db")),
+    ("settling_ns",                 _figure("settling_ns"),       "max", _limit("settling_ns")),
+    ("phase_margin_deg",            _figure("phase_margin_deg"),  "min",
+     _limit("phase_margin_deg")),
+    ("noise_uv",                    _figure("noise_uv"),          "max", _limit("noise_uv")),
+    ("supply_current_ua",           _figure("supply_current_ua"), "max",
+     _limit("supply_current_ua")),
     ("fold_current", lambda figures, budget: figures["fold_ua"] - figures["tail_ua"], "min",
      lambda budget: 0.0),
 )

@@ -28,15 +28,20 @@ LEVELS = ("typical", "high", "low")
 
 # Figures with their sense: "max" where a larger value is worse
 FIGURES = {
+    # hold error
     "offset_sigma_mv":    ("max", "mV", "input-referred offset sigma"),
     "hold_error_mv":      ("max", "mV", "worst step's gain error, 3 sigma offset times F, "
                                         "pedestal and residue as budgeted"),
     "offset_3sigma_mv":   ("max", "mV", "input-referred offset at vout, 3 sigma times F"),
+
+    # gain
     "gain_db_0v4":        ("min", "dB", "DC gain at vout 0.4 V"),
     "gain_db_0v9":        ("min", "dB", "DC gain at vout 0.9 V"),
     "gain_db_1v4":        ("min", "dB", "DC gain at vout 1.4 V"),
     "gain_error_mv":      ("max", "mV", "worst step of the hold bench, "
                                         "F delta(V) + (Cgg/CH)(delta(V) - delta(Vprev))"),
+
+    # slewing and settling
     "slew_current_ua":    ("min", "uA", "min(I_tail, 2 I_fold - I_tail)"),
     "slew_rate_v_us":     ("min", "V/us", "slew current into the hold load"),
     "slewing_share":      ("max", "", "share of the settling window spent slewing"),
@@ -46,15 +51,23 @@ FIGURES = {
     "settling_ns":        ("max", "ns", "0.5 V step to 1 mV"),
     "residue_mv":         ("max", "mV", "error of the largest step at the end of the hold, "
                                         "searched down to 1e-6 mV"),
+
+    # noise
     "noise_hold_uv":      ("max", "uV", "hold-phase noise of the pair, folding sources and "
                                         "mirror"),
     "noise_sampled_uv":   ("max", "uV", "charge trapped by Seq, at vout"),
     "noise_uv":           ("max", "uV", "root sum square of both"),
+
+    # currents
     "ota_current_ua":     ("max", "uA", "sh_ota with its bias"),
     "supply_current_ua":  ("max", "uA", "block: sh_ota, vr follower, logic"),
+
+    # tracking
     "tau_track_ns":       ("max", "ns", "(Rs + Ron1 + Ron_eq + Ron1') CH CH'/(CH + CH')"),
     "tau_sample_ns":      ("max", "ns", "(Ron1 + 1/gm) CH"),
     "track_time_ns":      ("max", "ns", "largest step to the tracking accuracy"),
+
+    # bias branches
     "reference_ua":       ("max", "uA", "beta-multiplier branch current"),
     "tail_ua":            ("max", "uA", "tail current"),
     "fold_ua":            ("max", "uA", "current of each folding source"),
