@@ -113,6 +113,46 @@ Monte Carlo copies with a fixed seed.
 
 Every figure of the OTA alone is met within its tolerance.
 
+The sizer takes the gain error of the hold steps from the OTA's input
+difference delta(V), the integral of dv/Av(v) from its balance point.
+``tests/test_compare_gain.py`` compares the balance point and delta(V) at
+five levels with a DC transfer of sh_ota, within 20%, in the table below
+(sizer / ngspice, delta in uV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Balance point
+     - 0.4 V
+     - 0.65 V
+     - 0.9 V
+     - 1.15 V
+     - 1.4 V
+   * - tt
+     - 0.6674 / 0.6660 V
+     - -42.6 / -36.7
+     - -2.56 / -2.02
+     - 33.5 / 28.9
+     - 70.1 / 60.1
+     - 112.8 / 97.0
+   * - fast_hot
+     - 0.6668 / 0.6643 V
+     - -65.8 / -56.6
+     - -3.45 / -2.52
+     - 45.8 / 39.6
+     - 93.8 / 80.3
+     - 146.0 / 124.6
+
+The sizer is 16 to 17% high at every level but 0.65 V, which lies 15 mV
+from the balance point and misses by 27% (tt) and 37% (fast_hot). Both
+misses are listed. At slow_hot, which is not a test case, the sizer is 25
+to 44% high, because its gain there is about 2 dB below ngspice's in the
+middle of the range. The formula of the step error, F delta(V) +
+(Cgg/CH)(delta(V) - delta(Vprev)), agrees within 2% with a two-bank
+simulation of ideal switches and a linear OTA with 6.4 pF on each input
+over the nine steps of the hold bench.
+
 4 Figures of the bank and the hold loop
 =======================================
 
@@ -164,8 +204,8 @@ banks with the sized kit switches, and the noise decks integrate from
      - Missed at tt
    * - Sampled noise, the charge trapped by Seq
      - 20%
-     - 52.6 / 48.9 uV
-     - 57.4 / 53.5 uV (slow_hot)
+     - 55.1 / 52.0 uV
+     - 60.2 / 57.0 uV (slow_hot)
      - Met
    * - Hold-phase noise
      - 20%

@@ -119,28 +119,33 @@ The sizer computes every figure both as ngspice simulates the resistors and with
 
 `python -m swegm size` sizes sh_ota and the switches and capacitors of one bank, and `--ota FILE` takes the OTA's sizes from FILE and sizes only the bank. It reads the locked limits from `signoff/sample_hold.limits.toml` and the budget split and conditions from `design/sample_hold/budget.toml`, which may hold no budget looser than its locked row, and it looks devices up in the tables, the Pelgrom coefficients and the passives that `make tables` builds. A bad specification or budget, an unknown corner, a kit other than sky130 or a missing table stops the sizer with one error line, and nothing is written. The same holds for an unknown key at any depth of either file, two corners or rows of one name, and a tracking window that the source resistance alone cannot meet. The line names the file, the key and the corner or row that holds it, before any point is sized.
 
-The equations are in `swegm.equations`. They are the gain error, feedback factor, tau_sample, tau_amp, slew rate, the 25% slewing rule and Ts at most Tclk/2.5 of ECE 517, Lecture 16 (sample-and-hold), sections Finite gain, Speed Consideration and Slewing in opamp, and the smallest capacitor whose kT/C noise stays below a given figure. Beside them are the terms of the design review: the output-referred offset, the slew current min(I_tail, 2 I_fold - I_tail), the hold-phase noise of every OTA device, the noise of the charge that Seq traps, the tracking time constant of a bank, the settling time of a step from slewing, linear settling, ringing at a given phase margin and the slow part of the mirror's pole-zero doublet, and the phase margin of the hold loop from its folding-node, mirror and switch poles. The worked case of the lecture (Av = 1250 for Cin = 0.5 pF, CH = 2 pF and 0.1%, 1000 with Cin = 0) is a test, and a planted patch that drops the (Cin/CH + 1) term must make that test fail (`[[fault]]` dropped_gain_term).
+The equations are in `swegm.equations`. They are the gain error, feedback factor, tau_sample, tau_amp, slew rate, the 25% slewing rule and Ts at most Tclk/2.5 of ECE 517, Lecture 16 (sample-and-hold), sections Finite gain, Speed Consideration and Slewing in opamp, and the smallest capacitor whose kT/C noise stays below a given figure. Beside them are the terms of the design review: the output-referred offset, the gain error of each step of the hold bench's levels (0.9, 0.9, 0.4, 0.4, 1.4, 1.4, 0.4, 0.4, 0.65 and 1.15 V), which is F delta(V) + (Cgg/CH)(delta(V) - delta(Vprev)) with delta(V) the integral of dv/Av(v) from the OTA's balance point, the slew current min(I_tail, 2 I_fold - I_tail), the hold-phase noise of the input pair, folding sources and mirror into the hold load at the loop's beta, the noise of the charge that Seq traps, which reaches vout as F = 1 + Cx/CH times kT over the series capacitance of the x and y sides, the tracking time constant of a bank, the settling time of a step from slewing, linear settling, ringing at a given phase margin and the slow part of the mirror's pole-zero doublet, and the phase margin of the hold loop from its folding-node, mirror and switch poles. The worked case of the lecture (Av = 1250 for Cin = 0.5 pF, CH = 2 pF and 0.1%, 1000 with Cin = 0) is a test, and a planted patch that drops the (Cin/CH + 1) term must make that test fail (`[[fault]]` dropped_gain_term), together with the sizer's hand case of the hold steps in `tests/test_sizing.py`.
 
-The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
+The sizer is the package `swegm.sizer`, one module a role: `spec` reads the specification and budget, `devices` holds sh_ota's devices and designs, `lookups` the device lookups, `ota` the folded-cascode model, `bank` the switches, hold capacitor and the figures of a corner, `budgets` the checks, `search` and `workers` the search, and `writer` the sizes file. It takes delta(V) from the OTA's gain at 21 outputs from 0.4 to 1.4 V, with 1/Av linear between them, and the balance point where o1 and out meet with both inputs at vr. The hold-error total is the worst step's gain error, 3 sigma of the offset times F and the pedestal and residue budgets, printed term by term in the `[hold_error]` table of the sizes file. Each figure that depends on the bias is also worked out with the kit's resistor coefficient (section 6) and written beside it with the suffix `_tc`. The budgets judge the figures as ngspice simulates them, and a budget missed only with the coefficient is listed as `unmet_with_coefficient`.
 
-The search run of 2026-12-25 (`python -m swegm size --best`) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. These figures come from the model, whose margin was later found 8 to 12 degrees high against ngspice.
+The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The points are shared among worker processes forked from the sizer with its tables loaded, one for each core the process may run on, each on one thread, and `--jobs` sets another number. Results are taken in the order of the points, so the design does not depend on the number of workers. The search took 28 s on 8 cores and 95 to 103 s on 2, against 2.5 to 2.8 minutes in one process, and the sizer's tests 51 s on 8 cores and 127 s on 2 (2026-12-25). The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
 
-| Budget | Budget value | Nearest design | Corner |
-|---|---|---|---|
-| DC gain at vout 1.4 V | at least 64.7 dB | 55.1 dB | slow_hot |
-| Gain error at vout | at most 0.35 mV | 0.96 mV | slow_hot |
-| Hold error, mean + 3 sigma | at most 1.95 mV | 2.42 mV | slow_hot |
-| Phase margin of the hold loop | at least 60 degrees | 56.3 degrees at 813 kHz | slow_cold |
-| Input-referred offset sigma | at most 0.379 mV | 0.364 mV, met | slow_hot |
-| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 1986 ns, met | slow_cold |
-| Noise, sampled and hold phase | at most 150 uV | 129 uV, met | slow_hot |
-| Supply current of the block | at most 10 uA | 9.97 uA, met | fast_hot |
+The search run of 2026-12-25 (`python -m swegm size --best`, 51 s on 8 cores, after the gain error over the hold steps, the resistor coefficient and the noise terms joined the model) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. These figures come from the model, whose margin was found 8 to 12 degrees high against ngspice.
+
+| Budget | Budget value | Nearest design | With the resistor coefficient | Corner |
+|---|---|---|---|---|
+| DC gain at vout 1.4 V | at least 64.7 dB | 55.1 dB | 53.6 dB | slow_hot |
+| Phase margin of the hold loop | at least 60 degrees | 56.3 degrees at 813 kHz | 57.4 degrees at 693 kHz | slow_cold |
+| Gain error of the hold steps | at most 0.35 mV | 0.261 mV, met (0.4 to 1.4 V) | | slow_hot |
+| Hold error, mean + 3 sigma | at most 1.95 mV | 1.81 mV, met | | slow_hot |
+| Input-referred offset sigma | at most 0.379 mV | 0.364 mV, met | | slow_hot |
+| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 1986 ns, met | 2277 ns, missed | slow_cold |
+| Noise, sampled and hold phase | at most 150 uV | 130 uV, met | | slow_hot |
+| Supply current of the block | at most 10 uA | 9.97 uA, met | 11.49 uA, missed | fast_hot |
+
+The hold-error total of the nearest design is made of 0.261 mV of gain error on the step from 0.4 to 1.4 V, 1.203 mV of offset (3 sigma times F = 1.1), 0.25 mV of pedestal and 0.1 mV of residue. Its balance point lies between 0.45 and 0.55 V over the corners. With the coefficient its folding sources carry 5 nA less than the tail at slow_cold.
 
 The model leaves out the points below.
 
 - The pedestal is budgeted, not computed.
 - Cin is taken as half of Cgs plus Cgd, Cgb and 0.3 pF of wiring on x.
 - Flicker noise and the cascodes' noise are left out, and the channel noise factor is 2/3.
+- The bias devices' noise is left out. In ngspice they carry 41% of the hold-phase noise power of sh_ota as drawn at tt, and the one-pole hold-phase term is half of what ngspice gives (99 against 203 uV).
 - The start-up devices are sized by rule and are outside the tables' width bin.
 - The input pair's drain transcapacitance, a right-half-plane zero near 4 MHz for the drawn sh_ota, is not in the tables.
 - The inner node of the stacked mirror is left out of the hold loop's poles.
