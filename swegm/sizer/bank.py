@@ -12,20 +12,10 @@ from swegm.sizer.ota import GAMMA, decibels, gain_at, operating_point
 
 
 SWITCH_LENGTH = 0.15
-
-
 SWITCH_CHORD = 0.05          # VDS of the Ron chord, the first point of the tables
-
-
 SWITCH_POLE_RATIO = 10.0     # S3 and S4 poles above the crossing
-
-
 SWITCH_CROSSING = 1e6        # crossing the S3 and S4 poles are placed against
-
-
 TRACK_SHARES = {"s1": 0.4, "seq": 0.4, "s1_prime": 0.2}
-
-
 GAIN_OUTPUTS = (0.4, 0.9, 1.4)   # vout of the ota bench's gain figures
 
 

@@ -10,14 +10,8 @@ from swegm.sizer.spec import SizingError, read_number, read_toml
 
 
 GRID = 0.005
-
-
 BIAS_LENGTH = 8.0            # nfet bias devices and the tail
-
-
 FINGER_MIN = 7.0             # widest bin of the kit, where the tables hold
-
-
 FINGER_MAX = 40.0
 
 
@@ -240,6 +234,4 @@ def _given_device(path, name, entry, role):
 
 
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
-
-
 RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"

@@ -99,8 +99,6 @@ def _scaled(values, part, vgs, vds, vsb):
 # meet the table at the first drain voltage. The split alone is 5 to 14%
 # off in triode, so only its shape is taken.
 REVERSE_DRAIN = 0.5
-
-
 STACK_LENGTH = 4.0
 
 

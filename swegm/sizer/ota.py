@@ -23,26 +23,12 @@ GAMMA = 2 / 3
 
 # Fixed choices of the sizer
 REFERENCE = 0.25e-6          # current of each beta-multiplier branch
-
-
 MULTIPLIER = 4               # width ratio of the beta multiplier
-
-
 BIAS_FINGER = 10.0           # width of the nfet bias diode
-
-
 MIRROR_DRAIN = 0.20          # VDS of the mirror devices
-
-
 PAIR_GM_ID = 20.0
-
-
 FOLD_GM_ID = 12.0
-
-
 MIRROR_GM_ID = 10.0
-
-
 PAIR_LENGTH = 2.0
 
 

@@ -17,23 +17,11 @@ from swegm.sizer.workers import Runner, cores
 # Search space, ordered from least current up. Offset splits are shares of
 # the variance for the pair, the folding sources and the mirror.
 TAIL_RATIOS = range(6, 21, 2)
-
-
 FOLD_EXTRA = (0, 1, 2)
-
-
 MIRROR_LENGTHS = (8.0, 20.0)
-
-
 FOLD_LENGTHS = (10.0, 20.0)
-
-
 FOLD_DRAINS = (0.16, 0.2)
-
-
 OFFSET_SPLITS = ((0.2, 0.6, 0.2), (0.3, 0.5, 0.2), (0.4, 0.4, 0.2), (0.3, 0.4, 0.3))
-
-
 CASCODES = ((1.0, 15.0), (2.0, 22.0))   # length and gm/ID of both cascodes
 
 

@@ -12,17 +12,9 @@ from swegm import tables
 
 
 SPEC = Path("signoff/sample_hold.limits.toml")
-
-
 BUDGET = Path("design/sample_hold/budget.toml")
-
-
 SIZES = Path("design/sample_hold/sizes.toml")
-
-
 SPEC_KIT = "sky130"
-
-
 LEVELS = ("typical", "high", "low")
 
 
@@ -98,11 +90,7 @@ class Corner:
 # Keys of the limits file. The sizer reads the corners and the bounds of the
 # locked rows, and it passes over the keys after them, which only signoff reads.
 LEVEL_KEYS = ("res", "cap")
-
-
 CORNER_KEYS = ("name", "process", "temp", "vdd", *LEVEL_KEYS)
-
-
 SPEC_KEYS = ("kit", "corner", "spec") + ("kind",)
 
 
@@ -235,8 +223,6 @@ CONDITION_KEYS = ("reset_level_v", "input_low_v", "input_high_v", "input_middle_
 
 
 ZERO_ALLOWED = ("a_parasitic_pf", "x_parasitic_pf", "follower_ua", "digital_ua", "startup_ua")
-
-
 CHOSEN_CORNERS = ("slewing_corner", "tracking_corner")
 
 
