@@ -13,6 +13,7 @@ xmg3  ng   pg   vdd  vdd   sky130_fd_pr__pfet_01v8          w=20    l=20   nf=2
 xmg4  pg   pg   vdd  vdd   sky130_fd_pr__pfet_01v8          w=20    l=20   nf=2
 xrg   rg   vss  vss        sky130_fd_pr__res_xhigh_po_0p35  l=70.5
 
+* Start-up, pulls pg low until ng carries current
 xsg1a sga  ng   vdd  vdd   sky130_fd_pr__pfet_01v8          w=1     l=20   nf=1
 xsg1b sgt  ng   sga  vdd   sky130_fd_pr__pfet_01v8          w=1     l=20   nf=1
 xsg2  sgt  ng   vss  vss   sky130_fd_pr__nfet_01v8          w=8     l=8    nf=2
@@ -21,8 +22,10 @@ xsg3  pg   sgt  vss  vss   sky130_fd_pr__nfet_01v8          w=1     l=1    nf=1
 * ----------------------------------------------------------------------------
 * VGS/R share
 * ----------------------------------------------------------------------------
-* xmv1 is wide and runs in weak inversion, where its VGS falls faster with
-* temperature than the resistor, so this share falls as the PTAT share rises.
+* xmv1 is wide and runs in weak inversion. In ngspice, which holds the
+* resistor's body constant, this share falls with temperature as the PTAT
+* share rises. With the kit's coefficient the resistor falls about as fast
+* as VGS, and the share rises slightly.
 * The gate capacitor xcv makes vv the dominant pole of the loop, without
 * which it oscillates between start-up and cut-off.
 xmv1  vv   nv   vss  vss   sky130_fd_pr__nfet_01v8          w=40    l=1    nf=4
@@ -32,6 +35,7 @@ xmv4  pv   pv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=80    l=0.5  nf=8
 xrv   nv   vss  vss        sky130_fd_pr__res_xhigh_po_0p35  l=402
 xcv   vss  vv   vss  vss   sky130_fd_pr__nfet_01v8          w=20    l=20   nf=1
 
+* Start-up, lifts vv until nv carries current
 xsv1a sva  nv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=1     l=20   nf=1
 xsv1b svt  nv   sva  vdd   sky130_fd_pr__pfet_01v8          w=1     l=20   nf=1
 xsv2  svt  nv   vss  vss   sky130_fd_pr__nfet_01v8          w=160   l=1    nf=16

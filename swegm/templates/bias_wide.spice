@@ -7,9 +7,11 @@
 * ----------------------------------------------------------------------------
 * VGS/R reference
 * ----------------------------------------------------------------------------
-* xmv1 is wide and runs in weak inversion, where its VGS falls faster with
-* temperature than the resistor. The gate capacitor xcv makes vv the dominant
-* pole of the loop, without which it oscillates between start-up and cut-off.
+* xmv1 is wide and runs in weak inversion, where its VGS falls with
+* temperature about as fast as the kit declares for the resistor, so the
+* current moves little with temperature. The gate capacitor xcv makes vv
+* the dominant pole of the loop, without which it oscillates between
+* start-up and cut-off.
 xmv1  vv   nv   vss  vss   sky130_fd_pr__nfet_01v8          w=40    l=1    nf=4
 xmv2  pv   vv   nv   vss   sky130_fd_pr__nfet_01v8          w=10    l=1    nf=1
 xmv3  vv   pv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=80    l=0.5  nf=8
@@ -17,6 +19,7 @@ xmv4  pv   pv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=80    l=0.5  nf=8
 xrv   nv   vss  vss        sky130_fd_pr__res_xhigh_po_0p35  l=216
 xcv   vss  vv   vss  vss   sky130_fd_pr__nfet_01v8          w=20    l=20   nf=1
 
+* Start-up, lifts vv until nv carries current
 xsv1a sva  nv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=1     l=20   nf=1
 xsv1b svt  nv   sva  vdd   sky130_fd_pr__pfet_01v8          w=1     l=20   nf=1
 xsv2  svt  nv   vss  vss   sky130_fd_pr__nfet_01v8          w=160   l=1    nf=16
