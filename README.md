@@ -51,7 +51,7 @@ The repository is organised in the folders below.
 | `benches` | sign-off testbenches, of which `loop.spice` is written from the sizes |
 | `signoff` | sign-off configurations, locked limits and the pending list |
 | `tests` | pytest suite, with own inputs in `tests/cases` (outside files in `tests/fixtures` and fault patches in `tests/faults` are planned) |
-| `doc` | design review, the check of the sizer against ngspice, and later the datasheet and other short reports that name their runs |
+| `doc` | design review, the check of the sizer against ngspice, the bias study, and later the datasheet and other short reports that name their runs |
 | `.ci` | the CI job `run` |
 
 ## 5 Measured figures
@@ -156,3 +156,6 @@ The committed `design/sample_hold/sizes.toml` holds sh_ota as drawn, carried unc
 
 Every figure that the sizer writes for sh_ota and its bank was compared with ngspice at tt and at the figure's worst corner by `tests/test_compare_ota.py`, `tests/test_compare_tracking.py`, `tests/test_compare_settling.py` and `tests/test_loop_bench.py` on 2026-12-25, and the report Sizer figures of sh_ota and ngspice (sections 2 to 5, in `doc`) gives each figure beside its ngspice run. The operating points, the currents, the gain at each level, the offset sigma, the tracking time constant, the sampled noise and the settling at slow_cold agree within their tolerances. The phase margin is 8 to 12 degrees high, the crossing 18% high, the settling at tt 25% short and the hold-phase noise half the simulated figure. These misses are failing tests listed in `signoff/pending`.
 
+## 9 Bias of sh_ota
+
+sh_ota as drawn is biased by a constant-gm cell in weak inversion, whose current goes as T/R. Its tail current spreads 2.01 times over the five corners as ngspice simulates the kit and 2.80 times with the kit's resistor coefficient, and the hold loop pays that spread twice, in settling at the corner of least current and in supply current at the corner of most. The report Bias of sh_ota over the corners (in `doc`) compares it with a VGS/R reference, a sum of PTAT and VGS/R shares and a VGS/R reference whose sensing device is a wide nfet_01v8 in weak inversion, each inside a copy of sh_ota at the five corners in both views. The last spreads 1.38 times with the coefficient and 1.72 times without it, starts within 10 us of a 10 us supply ramp at slow_cold and was chosen. `python -m swegm.bias_study` runs the study (68 ngspice runs in 42 s on 8 cores, 2026-12-25). The chosen cell is not yet drawn into sh_ota, which keeps its constant-gm cell.
