@@ -69,6 +69,21 @@ def size_command(arguments):
         print(f"size: unmet only with the resistor coefficient {', '.join(names)}: {details}")
 
 
+def bias_command(arguments):
+    from swegm.sizer import bias
+
+    corners, rows = sizer.read_spec(arguments.spec)
+    budget = sizer.read_budget(arguments.budget, corners, rows)
+    devices, _ = sizer.read_ota(arguments.ota)
+    cell = bias.read_cell(arguments.cell)
+    models = sizer.Models(corners, arguments.tables)
+    found = bias.figures(models, cell, devices["tail"], devices["pair"],
+                         budget.conditions["reset_level_v"])
+    print(f"bias-model: tail current of {arguments.ota} with {cell.source}, uA and nA/K")
+    for line in bias.table(found):
+        print(line)
+
+
 def views_command(arguments):
     for path in views.write_all(arguments.root, arguments.sizes):
         print(f"views: wrote {path}")
@@ -106,6 +121,15 @@ def main(argv=None):
     command.add_argument("-j", "--jobs", type=int, default=None,
                          help="search workers, one a core by default")
     command.set_defaults(action=size_command)
+
+    command = commands.add_parser("bias-model", help="model the wide bias cell over the corners")
+    command.add_argument("--spec", default=str(sizer.SPEC))
+    command.add_argument("--budget", default=str(sizer.BUDGET))
+    command.add_argument("--ota", default="design/sh_ota/drawn.toml",
+                         help="sh_ota whose tail and pair the cell drives")
+    command.add_argument("--cell", default=None, help="netlist of the cell, bias_wide by default")
+    command.add_argument("--tables", default=str(tables.FOLDER))
+    command.set_defaults(action=bias_command)
 
     command = commands.add_parser("views", help="write the netlist and benches from the sizes")
     command.add_argument("--sizes", default=str(sizer.SIZES))

@@ -192,6 +192,55 @@ def half_lsb(reference, bits):
 
 
 # ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+
+def vgs_over_r(gate_voltage, resistance, low=1e-9, high=1e-4):
+    """Current in A of a VGS/R reference, the fixed point I = VGS(I)/R.
+
+    gate_voltage gives the sensing device's VGS in V at a current in A, and R
+    is in ohm. The loop settles where the resistor carries the current whose
+    VGS it holds. VGS(I) - I R falls with I wherever VGS rises more slowly
+    than I R, which holds for a device in weak or moderate inversion, so the
+    one crossing between low and high is taken on a logarithmic scale.
+    """
+    _positive(resistance=resistance, low=low, high=high)
+    if low >= high:
+        raise EquationError(f"the current range {low!r} to {high!r} A does not rise")
+
+    def excess(log_current):
+        present = math.exp(log_current)
+        vgs = gate_voltage(present)
+        _number(vgs=vgs)
+        return vgs - present * resistance
+
+    ends = (excess(math.log(low)), excess(math.log(high)))
+    if ends[0] <= 0 or ends[1] >= 0:
+        raise EquationError(f"VGS(I) - I R is {ends[0]:g} V at {low:g} A and {ends[1]:g} V "
+                            f"at {high:g} A, so no current between them meets I = VGS/R")
+    return math.exp(brentq(excess, math.log(low), math.log(high), xtol=1e-9))
+
+
+def spread(values):
+    """Largest over smallest of positive values by name, with both names."""
+    if len(values) < 2:
+        raise EquationError("a spread needs two values or more")
+    _positive(**{str(name): value for name, value in values.items()})
+    largest = max(values, key=values.get)
+    smallest = min(values, key=values.get)
+    return values[largest] / values[smallest], largest, smallest
+
+
+def temperature_slope(cold, hot, cold_temperature, hot_temperature):
+    """Change of a quantity per kelvin from a cold to a hot temperature in C."""
+    _number(cold=cold, hot=hot, cold_temperature=cold_temperature,
+            hot_temperature=hot_temperature)
+    if hot_temperature <= cold_temperature:
+        raise EquationError(f"{hot_temperature!r} C is not above {cold_temperature!r} C")
+    return (hot - cold) / (hot_temperature - cold_temperature)
+
+
+# ----------------------------------------------------------------------------
 # Speed
 # ----------------------------------------------------------------------------
 
