@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import cmath
+import functools
 import math
 
 import pytest
@@ -561,6 +562,10 @@ GOOD = {
                                   mirror=DEVICE, mirror_cascode=DEVICE),
     "pelgrom_sigma":         dict(coefficient=4.7e-3, width=10, length=4),
     "input_offset":          dict(pair=0.3e-3, loads=[(1.0, 0.4e-3)]),
+    "vgs_over_r":            dict(gate_voltage=lambda current: 0.4, resistance=1.6e6),
+    "spread":                dict(values={"slow_cold": 1.4e-6, "fast_hot": 1.9e-6}),
+    "temperature_slope":     dict(cold=1.4e-6, hot=1.5e-6, cold_temperature=-40,
+                                  hot_temperature=85),
 }
 
 BAD = [
@@ -729,6 +734,17 @@ BAD = [
     ("input_offset",          "pair",           NAN),
     ("input_offset",          "pair",           "0.3m"),
     ("input_offset",          "loads",          [(-1.0, 0.4e-3)]),
+    ("vgs_over_r",            "resistance",     0),
+    ("vgs_over_r",            "resistance",     NAN),
+    ("vgs_over_r",            "resistance",     "1.6M"),
+    ("vgs_over_r",            "gate_voltage",   functools.partial(max, NAN)),
+    ("spread",                "values",         {"slow_cold": 1.4e-6}),
+    ("spread",                "values",         {"slow_cold": 0, "fast_hot": 1.9e-6}),
+    ("spread",                "values",         {"slow_cold": NAN, "fast_hot": 1.9e-6}),
+    ("spread",                "values",         {"slow_cold": "1.4u", "fast_hot": 1.9e-6}),
+    ("temperature_slope",     "hot",            NAN),
+    ("temperature_slope",     "cold",           "1.4u"),
+    ("temperature_slope",     "hot_temperature", -40),
 ]
 
 
@@ -736,6 +752,8 @@ def call(name, arguments):
     function = getattr(equations, name)
     if name == "root_sum_square":
         return function(*arguments["terms"])
+    if name == "spread":
+        return function(**arguments)[0]
     return function(**arguments)
 
 
