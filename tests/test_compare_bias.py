@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from swegm import bias_study, equations, passives, sizer, spice
+from swegm import bias_study, cli, equations, passives, sizer, spice
 from swegm.sizer import bias
 from tests import comparison
 
@@ -277,3 +277,27 @@ def test_model_holds_the_resistor_voltage_at_the_sensing_gate():
     assert abs(point["core"] * point["resistance"] - vgs) < 1e-6
     assert relative_miss(point["resistance"], models.passives.declared(216.0, "high", -40)) \
         < 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_command_prints_both_views(capsys, monkeypatch):
+    monkeypatch.chdir(comparison.ROOT)
+    assert cli.main(["bias-model"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["view", *spice.CORNERS, "slope", "ss", "slope", "ff", "spread"]
+    for line, view in zip(lines[2:], bias_study.VIEWS):
+        words = line.split()
+        assert words[0] == view
+        currents = [float(word) for word in words[1:6]]
+        assert abs(currents[0] - model()[view]["currents"]["tt"]) < 1e-4
+        assert abs(float(words[8]) - model()[view]["spread"]) < 1e-3
+    assert len(lines) == 4
+
+
+def test_command_with_a_missing_cell_fails(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(comparison.ROOT)
+    assert cli.main(["bias-model", "--cell", str(tmp_path / "bias_none.spice")]) == 1
+    assert "cannot read the bias cell" in capsys.readouterr().err
