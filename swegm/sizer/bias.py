@@ -186,8 +186,8 @@ def wide_point(models, corner, cell, tail, pair, reference, view="ngspice"):
     nb = _settled(nb_step, 0.6, "nb diode", corner)
 
     # Tail at the drain voltage the pair leaves it. Passes of node = vr - VGS
-    # ring at fast_cold, where the tail's current moves steeply with its drain,
-    # so the node is solved by bracketing.
+    # still moved 0.2 mV after 12 passes at fast_cold, so the node is solved
+    # by bracketing.
     def tail_excess(node):
         tail_current = current(models, corner, tail, nb, node)
         drain = vdd - FOLD_DROP - node
