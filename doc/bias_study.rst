@@ -378,7 +378,66 @@ of 1.72 in the ngspice view (fast_cold over slow_hot, against 2.01 for the
 drawn cell), 216 um of res_xhigh_po_0p35 in place of 38 um and a 400 um2
 gate capacitor.
 
-7 Not covered
+7 Model of the chosen cell
+==========================
+
+The sizer models the wide cell as the fixed point I = VGS(I)/R, with the
+VGS of xmv1 looked up at the current xmv3 returns to it and at the drain
+voltage where xmv2 holds it. The output xo2, the nb diode xon and the tail
+xmt are looked up in the tables at their own drain voltages. R is xrv as
+ngspice simulates it, or with the kit's coefficient in the coefficient view.
+The model's figures (``python -m swegm bias-model``) and those of the runs
+of section 4 are given below, currents in uA and slopes in nA/K from the
+cold to the hot corner of one process (``tests/test_compare_bias.py``,
+2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, ngspice view
+     - ngspice
+     - Model, coefficient view
+     - ngspice
+   * - tt
+     - 1.661
+     - 1.660
+     - 1.670
+     - 1.669
+   * - slow_cold
+     - 1.648
+     - 1.674
+     - 1.382
+     - 1.405
+   * - fast_hot
+     - 1.675
+     - 1.656
+     - 1.957
+     - 1.935
+   * - Slope, ss
+     - -3.16
+     - -3.25
+     - 0.93
+     - 0.88
+   * - Slope, ff
+     - -4.36
+     - -4.23
+     - 0.50
+     - 0.58
+   * - Spread
+     - 1.77
+     - 1.72
+     - 1.42
+     - 1.38
+
+Every figure lies within 10% of ngspice apart from the ff slope with the
+coefficient, which is 12% low and is listed as a failing test. That slope
+moves the current by only 3.7% over 125 K, so an error of 1.6% in each
+current makes the miss. A slope is held to 10% of the ngspice value, or to
+10% of the larger of the two slopes where it moves the current by less
+than 10% over its span.
+
+8 Not covered
 =============
 
 The study ran on the schematic only, with sh_ota's other devices as drawn.

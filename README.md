@@ -158,4 +158,4 @@ Every figure that the sizer writes for sh_ota and its bank was compared with ngs
 
 ## 9 Bias of sh_ota
 
-sh_ota as drawn is biased by a constant-gm cell in weak inversion, whose current goes as T/R. Its tail current spreads 2.01 times over the five corners as ngspice simulates the kit and 2.80 times with the kit's resistor coefficient, and the hold loop pays that spread twice, in settling at the corner of least current and in supply current at the corner of most. The report Bias of sh_ota over the corners (in `doc`) compares it with a VGS/R reference, a sum of PTAT and VGS/R shares and a VGS/R reference whose sensing device is a wide nfet_01v8 in weak inversion, each inside a copy of sh_ota at the five corners in both views. The last spreads 1.38 times with the coefficient and 1.72 times without it, starts within 10 us of a 10 us supply ramp at slow_cold and was chosen. `python -m swegm.bias_study` runs the study (68 ngspice runs in 42 s on 8 cores, 2026-12-25). The chosen cell is not yet drawn into sh_ota, which keeps its constant-gm cell.
+sh_ota as drawn is biased by a constant-gm cell in weak inversion, whose current goes as T/R. Its tail current spreads 2.01 times over the five corners as ngspice simulates the kit and 2.80 times with the kit's resistor coefficient, and the hold loop pays that spread twice, in settling at the corner of least current and in supply current at the corner of most. The report Bias of sh_ota over the corners (in `doc`) compares it with a VGS/R reference, a sum of PTAT and VGS/R shares and a VGS/R reference whose sensing device is a wide nfet_01v8 in weak inversion, each inside a copy of sh_ota at the five corners in both views. The last spreads 1.38 times with the coefficient and 1.72 times without it, starts within 10 us of a 10 us supply ramp at slow_cold and was chosen. `python -m swegm.bias_study` runs the study (68 ngspice runs in 42 s on 8 cores, 2026-12-25). The chosen cell is not yet drawn into sh_ota, which keeps its constant-gm cell. The sizer models the chosen cell (`swegm.sizer.bias`, printed by `python -m swegm bias-model`) by solving I = VGS(I)/R with xmv1 looked up at its drain voltage and the mirrors and tail taken from the tables, with the resistor as ngspice simulates it and with the kit's coefficient. Against the study's ngspice runs its tail currents at tt, slow_cold and fast_hot agree within 1.7% and its spreads within 2.8% in both views, and its temperature slopes within 5.3%, apart from the ff slope with the coefficient (0.505 against 0.576 nA/K), which is a listed miss.
