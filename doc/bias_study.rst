@@ -441,8 +441,8 @@ than 10% over its span.
 =============
 
 The study ran on the schematic only, with sh_ota's other devices as drawn.
-It did not run the sf and fs corners or the crossings of section 2.3 of
-the swegm architecture, noise, layout or area, and start-up only at slow_cold. The
-mismatch figures are from the ngspice view at tt, and the bias current's
+It did not run the sf and fs corners or the crossings of the swegm
+architecture (section 2.3), noise, layout or area, and start-up only at
+slow_cold. The mismatch figures are from the ngspice view at tt, and the bias current's
 effect on the OTA's gain, phase margin and settling was not run. The
 re-size of the OTA around the chosen bias is a later step.
