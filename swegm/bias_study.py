@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from swegm import passives, spice, tables
+from swegm import equations, passives, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
@@ -228,13 +228,11 @@ def operating(found):
 
 def spread(currents):
     """Largest over smallest current, with the corners of both."""
-    if len(currents) < 2:
-        raise StudyError("a spread needs two corners or more")
-    if any(not math.isfinite(value) or value <= 0 for value in currents.values()):
-        raise StudyError(f"a spread needs positive currents, got {currents}")
-    largest = max(currents, key=currents.get)
-    smallest = min(currents, key=currents.get)
-    return currents[largest] / currents[smallest], largest, smallest
+    try:
+        return equations.spread(currents)
+    except equations.EquationError as error:
+        raise StudyError(f"a spread needs two corners or more of positive current ({error})") \
+            from None
 
 
 def best_share(ptat, vgsr, steps=SHARE_STEPS):
