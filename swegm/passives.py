@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from swegm import spice, tables
+from swegm.layout import netlist
 
 # ----------------------------------------------------------------------------
 # Devices, corners and sizes
@@ -20,7 +21,8 @@ NAME = "passives.json"
 PROCESS = "tt"
 
 # Sources and templates that build the record, relative to the package
-BUILDERS = ("passives.py", "tables.py", "spice.py", "templates/passives.spice.j2")
+BUILDERS = ("passives.py", "tables.py", "spice.py", "layout/netlist.py",
+            "templates/passives.spice.j2")
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -87,21 +89,9 @@ def at_temperature(resistance, tc1, tc2, tnom, temperature):
 def _logical_lines(path):
     """Lines of a SPICE file with continuations joined and comments dropped."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as failure:
+        return [text for _, text in netlist.logical_lines(path)]
+    except (netlist.NetlistError, UnicodeDecodeError) as failure:
         raise PassivesError(f"cannot read {path} ({failure})") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise PassivesError(f"{path}: a continuation line opens the file")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def _assignments(text, where):

@@ -404,7 +404,7 @@ def test_stale_record_fails(tmp_path, change):
     assert not passives.up_to_date(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["passives.py", "tables.py", "spice.py",
+@pytest.mark.parametrize("name", ["passives.py", "tables.py", "spice.py", "layout/netlist.py",
                                   "templates/passives.spice.j2"])
 def test_change_in_a_builder_file_makes_the_record_stale(tmp_path, monkeypatch, name):
     copy_record(tmp_path)
