@@ -44,17 +44,17 @@ def size_command(arguments):
     # nearest design of the search.
     if arguments.ota:
         design, found, missed = sizer.evaluate(models, budget, devices, resistors,
-                                                arguments.ota)
+                                               arguments.ota)
         command = f"python -m swegm size --ota {arguments.ota}"
     else:
         design, found, missed = sizer.size(models, budget,
-                                            report=lambda line: print(line, flush=True),
-                                            jobs=arguments.jobs)
+                                           report=lambda line: print(line, flush=True),
+                                           jobs=arguments.jobs)
         command = "python -m swegm size" + (" --best" if arguments.best else "")
     names, details = sizer.unmet(missed)
     if missed and not (arguments.best or arguments.ota):
         raise sizer.SizingError(f"budget {', '.join(names)} cannot be met, the nearest "
-                                 f"design has {details}")
+                                f"design has {details}")
     text = sizer.render(design, found, missed, budget, models, command)
     print(f"size: wrote {sizer.write(arguments.output, text)}")
     if missed:
