@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from swegm import equations, passives, spice, tables
+from swegm import equations, passives, spice, tables, views
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA = ROOT / "design" / "sh_ota" / "sh_ota.spice"
@@ -30,7 +30,7 @@ DRAWN_BIAS = ("xmb1", "xmb2", "xmb3", "xmb4", "xrb", "xms1a", "xms1b", "xms2", "
               "xrp", "xmp5", "xmn5", "xmp6", "xmn6", "xrn")
 
 # Inputs at the reset level of the bank, as in the operating testbench
-REFERENCE_V = 1.25
+REFERENCE_V = views.read(ROOT / "design" / "sample_hold" / "sizes.toml")["bank"]["reset_level_v"]
 
 STARTUP_CORNER = "slow_cold"
 RAMPS_US = (10, 100)
