@@ -25,9 +25,11 @@ TYPES = ("cgm", "vgsr", "sum", "wide")
 VIEWS = ("ngspice", "coefficient")
 PORTS = "vdd vss nb pb bp2 bn2"
 
-# Bias devices of the drawn sh_ota, which make up the cgm cell
-DRAWN_BIAS = ("xmb1", "xmb2", "xmb3", "xmb4", "xrb", "xms1a", "xms1b", "xms2", "xms3",
-              "xrp", "xmp5", "xmn5", "xmp6", "xmn6", "xrn")
+# Bias devices of the drawn sh_ota, the wide cell with its resistor in three segments
+DRAWN_BIAS = ("xmv1", "xmv2", "xmv3", "xmv4", "xrva", "xrvb", "xrvc", "xcv",
+              "xsv1a", "xsv1b", "xsv2", "xsv3", "xo2", "xon", "xpn", "xppa", "xppb",
+              "xrp", "xmp5", "xmn5", "xmp6", "xmn6", "xrn",
+              "xsp1a", "xsp1b", "xsp2", "xsp3")
 
 # Inputs at the reset level of the bank, as in the operating testbench
 REFERENCE_V = views.read(ROOT / "design" / "sample_hold" / "sizes.toml")["bank"]["reset_level_v"]
@@ -79,12 +81,6 @@ def split_ota(text):
     return bias, core[1:-1]
 
 
-def drawn_cell(text):
-    """The drawn constant-gm reference, start-up and cascode bias as bias_cgm."""
-    bias, _ = split_ota(text)
-    return "\n".join([f".subckt bias_cgm {PORTS}", *bias, ".ends bias_cgm", ""])
-
-
 def ota_copy(text, cell):
     """sh_ota with its bias replaced by `cell` on a supply of its own (vddb).
 
@@ -109,8 +105,6 @@ def ota_copy(text, cell):
 
 
 def cell_text(kind):
-    if kind == "cgm":
-        return drawn_cell(OTA.read_text())
     path = ROOT / "swegm" / "templates" / f"bias_{kind}.spice"
     if not path.is_file():
         raise StudyError(f"no cell {path}")

@@ -12,6 +12,7 @@ import pytest
 from swegm import bias_study, passives, spice
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 DRAWN = bias_study.OTA.read_text()
 
 
@@ -31,15 +32,20 @@ def printout(name):
 def test_drawn_bias_is_split_from_the_core():
     bias, core = bias_study.split_ota(DRAWN)
     assert [line.split()[0] for line in bias] == list(bias_study.DRAWN_BIAS)
-    assert {line.split()[0] for line in core} >= {"xmt", "xm1", "xm2", "xmf1", "xmf2"}
-    assert not {line.split()[0] for line in core} & set(bias_study.DRAWN_BIAS)
+    assert {line.split()[0] for line in core} == {
+        "xmt", "xm1", "xm2", "xmf1", "xmf2", "xmc1", "xmc2",
+        "xmnc1", "xmnc2", "xmm1a", "xmm1b", "xmm2a", "xmm2b"}
+
+    # nets of the bias other than its ports stay inside the cell
+    inner = {net for line in bias for net in line.split()[1:4]} - set(bias_study.PORTS.split())
+    assert not {net for line in core for net in line.split()[1:5]} & inner
 
 
 @pytest.mark.parametrize("change", ["missing", "twice"])
 def test_split_of_a_changed_ota_fails(change):
-    line = next(line for line in DRAWN.splitlines() if line.startswith("xrb "))
+    line = next(line for line in DRAWN.splitlines() if line.startswith("xrvb "))
     text = DRAWN.replace(line, "" if change == "missing" else f"{line}\n{line}")
-    with pytest.raises(bias_study.StudyError, match="instances xrb"):
+    with pytest.raises(bias_study.StudyError, match="instances xrvb"):
         bias_study.split_ota(text)
 
 
@@ -48,7 +54,7 @@ def test_copy_probes_the_tail_and_takes_the_cell():
     assert "xbias vddb vss nb pb bp2 bn2 bias_wide" in copy
     assert "vprobe tail tailx 0" in copy
     assert re.search(r"^xmt\s+tailx\s+nb\s+vss", copy, re.MULTILINE)
-    assert not re.search(r"^xmb1\s", copy, re.MULTILINE)
+    assert not re.search(r"^xon\s", copy, re.MULTILINE)
 
 
 @pytest.mark.parametrize("kind", bias_study.TYPES)
@@ -187,12 +193,30 @@ def test_best_share_drops_a_share_that_only_adds_spread():
 # Decks
 # ----------------------------------------------------------------------------
 
-def test_drawn_cell_in_the_copy_gives_the_tail_of_sh_ota(record, tmp_path):
+def tail_of(netlist, folder):
     text = jinja2.Template((CASES / "bias_drawn_tail.spice.j2").read_text()).render(
         reference=bias_study.REFERENCE_V)
-    drawn = spice.run(spice.deck(text, [bias_study.OTA], "tt"), tmp_path / "drawn")
-    run = bias_study.Run("copy", "cgm", "ngspice", "tt", "operating", 1.8)
-    copy = bias_study.run_all([run], record, tmp_path)["copy"]
-    tail = bias_study.single(drawn, "tail_ua")
-    assert tail > 1.0
-    assert abs(bias_study.operating(copy)["tail_ua"] / tail - 1) < 1e-5
+    return bias_study.single(spice.run(spice.deck(text, [netlist], "tt"), folder), "tail_ua")
+
+
+def copy_tail(kind, record, folder):
+    run = bias_study.Run("copy", kind, "ngspice", "tt", "operating", 1.8)
+    return bias_study.operating(bias_study.run_all([run], record, folder)["copy"])["tail_ua"]
+
+
+def test_cgm_cell_in_the_copy_gives_the_tail_of_the_former_sh_ota(record, tmp_path):
+    former = tail_of(FIXTURES / "sh_ota_cgm.spice", tmp_path / "former")
+    assert former > 1.0
+    assert abs(copy_tail("cgm", record, tmp_path) / former - 1) < 1e-5
+
+
+def test_wide_cell_in_the_copy_gives_the_tail_of_sh_ota(record, tmp_path):
+    # sh_ota draws xrv as three 72 um segments in place of one of 216 um. At
+    # tt the four extra heads and shorter bodies take 0.027% off R, and the
+    # substrate term of the two upper segments (0.28 and 0.14 V above vss)
+    # another 0.007%. The loop raises the change by 1/(1 - 1/(gm R)) = 1.10
+    # (gm of xmv1 6.8 uS, R 1.59 Mohm), so the tail of sh_ota lies 0.038%
+    # above the copy's, against 0.037% simulated.
+    drawn = tail_of(bias_study.OTA, tmp_path / "drawn")
+    excess = drawn / copy_tail("wide", record, tmp_path) - 1
+    assert excess == pytest.approx(3.8e-4, rel=0.2, abs=0)
