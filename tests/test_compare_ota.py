@@ -210,20 +210,28 @@ def test_operating_deck_currents_meet_at_the_nodes(runs):
 
 
 def test_operating_deck_tail_follows_the_reference(runs):
-    # xmt is six times xmb1 at equal length (1.64 against 0.276 uA at tt),
-    # with 3% for their different drain voltages.
+    # xmt is six times the bp2 sink xmn5 at equal length (1.661 against
+    # 6 x 0.2771 = 1.663 uA at tt), with 3% for their drain voltages. It is
+    # twelve times the nb diode xon in W/L at half its length, and the
+    # nfet_01v8 tables at tt give 11.69 times at the node voltages of the
+    # deck (11.69 simulated, on 0.1421 uA), so 6% holds the length effect.
     found = runs[("operating", "tt")]
-    assert single(found, "id_ua_xmt") == pytest.approx(6 * single(found, "reference_ua"),
-                                                       rel=0.03)
+    tail = single(found, "id_ua_xmt")
+    assert tail == pytest.approx(6 * single(found, "branch_ua_xmn5"), rel=0.03)
+    assert tail == pytest.approx(12 * single(found, "reference_ua"), rel=0.06)
 
 
 def test_operating_deck_supply_is_the_sum_of_branches(runs):
-    # two folding sources and four reference-sized bias branches, with a few
-    # tens of nA of start-up leakage
+    # The folding sources (2 x 1.805 uA at tt), the core mirror xmv3, xmv4
+    # (0.269 + 0.267), xo2 (0.142), xpn (0.143), xmn5 and xmp6 (0.277 +
+    # 0.279) and the start-up pull-ups xsv1a and xsp1a (0.133 + 0.007) add
+    # up to the 5.129 uA simulated. xsv3 and xsp3 are off, and junction and
+    # gate leakage stays below 1 nA.
     found = runs[("operating", "tt")]
-    branches = single(found, "id_ua_xmf1") + single(found, "id_ua_xmf2") \
-        + 4 * single(found, "reference_ua")
-    assert single(found, "idd_ua") == pytest.approx(branches, rel=0.02)
+    branches = single(found, "id_ua_xmf1") + single(found, "id_ua_xmf2") + sum(
+        single(found, f"branch_ua_{name}") for name in (
+            "xmv3", "xmv4", "xo2", "xpn", "xmn5", "xmp6", "xsv1a", "xsv3", "xsp1a", "xsp3"))
+    assert single(found, "idd_ua") == pytest.approx(branches, rel=1e-3)
 
 
 def test_operating_deck_reads_pair_gm_per_current(runs):

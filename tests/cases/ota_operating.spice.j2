@@ -35,7 +35,7 @@ let supply = -1e6 * i(vdd)
 echo "idd_ua = $&supply"
 let unbalance = 1e9 * i(eout)
 echo "out_na = $&unbalance"
-let reference = 1e6 * @m.xdut.xmb1.msky130_fd_pr__nfet_01v8[id]
+let reference = 1e6 * @m.xdut.xon.msky130_fd_pr__nfet_01v8[id]
 echo "reference_ua = $&reference"
 let inner = v(xdut.m1x)
 echo "m1x_v = $&inner"
@@ -54,6 +54,31 @@ echo "id_ua_{{ name }} = $&current"
 echo "gm_us_{{ name }} = $&gm"
 echo "gds_nanosiemens_{{ name }} = $&gds"
 {% endfor %}
+
+* ----------------------------------------------------------------------------
+* Bias branches from vdd
+* ----------------------------------------------------------------------------
+* Read by name, whether or not the sizes hold an operating point for them.
+let branch = 1e6 * @m.xdut.xmv3.msky130_fd_pr__pfet_01v8[id]
+echo "branch_ua_xmv3 = $&branch"
+let branch = 1e6 * @m.xdut.xmv4.msky130_fd_pr__pfet_01v8[id]
+echo "branch_ua_xmv4 = $&branch"
+let branch = 1e6 * @m.xdut.xo2.msky130_fd_pr__pfet_01v8[id]
+echo "branch_ua_xo2 = $&branch"
+let branch = 1e6 * @m.xdut.xpn.msky130_fd_pr__nfet_01v8[id]
+echo "branch_ua_xpn = $&branch"
+let branch = 1e6 * @m.xdut.xmn5.msky130_fd_pr__nfet_01v8[id]
+echo "branch_ua_xmn5 = $&branch"
+let branch = 1e6 * @m.xdut.xmp6.msky130_fd_pr__pfet_01v8[id]
+echo "branch_ua_xmp6 = $&branch"
+let branch = 1e6 * @m.xdut.xsv1a.msky130_fd_pr__pfet_01v8[id]
+echo "branch_ua_xsv1a = $&branch"
+let branch = 1e6 * @m.xdut.xsv3.msky130_fd_pr__nfet_01v8[id]
+echo "branch_ua_xsv3 = $&branch"
+let branch = 1e6 * @m.xdut.xsp1a.msky130_fd_pr__pfet_01v8[id]
+echo "branch_ua_xsp1a = $&branch"
+let branch = 1e6 * @m.xdut.xsp3.msky130_fd_pr__nfet_01v8[id]
+echo "branch_ua_xsp3 = $&branch"
 
 * ----------------------------------------------------------------------------
 * Pair gm at the terminals
