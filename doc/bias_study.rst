@@ -9,22 +9,22 @@ Bias of sh_ota over the corners
 1 Chosen bias
 =============
 
-The bias chosen for sh_ota is a VGS/R reference whose sensing device runs
-in weak inversion (type wide). A follower holds the gate-source voltage of
-a wide nfet_01v8 across a res_xhigh_po_0p35 resistor, and a PMOS mirror
-returns the resistor current to the sensing device. The VGS of a device in
-weak inversion falls with temperature at about the rate the kit declares
-for res_xhigh_po, so with the resistor coefficient the current moves by
-10% or less over temperature at a process corner. Its output current spreads
-1.38 times over the five corners with the coefficient, against 2.80 times
-for the constant-gm cell as drawn, and it starts within 10 us of a supply
-ramp at slow_cold.
+The bias chosen for sh_ota, and now drawn in it, is a VGS/R reference whose
+sensing device runs in weak inversion (type wide). A follower holds the
+gate-source voltage of a wide nfet_01v8 across a res_xhigh_po_0p35
+resistor, and a PMOS mirror returns the resistor current to the sensing
+device. The VGS of a device in weak inversion falls with temperature at
+about the rate the kit declares for res_xhigh_po, so with the resistor
+coefficient the current moves by 10% or less over temperature at a process
+corner. Its output current spreads 1.38 times over the five corners with
+the coefficient, against 2.80 times for the constant-gm cell it replaced,
+and it starts within 10 us of a supply ramp at slow_cold.
 
-The cell has the ports of the bias it replaces (vdd, vss, nb, pb, bp2,
-bn2), contains the cascode bias of the drawn sh_ota unchanged, and sets nb
-and pb at the current densities of the drawn xmb1 and xmb4, so the tail,
-folding sources and cascode branches keep their mirror ratios. Its devices
-are listed below (W and L in um, resistor lengths as drawn at tt).
+The cell has the ports of the bias it replaced (vdd, vss, nb, pb, bp2,
+bn2), contains the cascode bias of the constant-gm cell unchanged, and sets
+nb and pb at the current densities of xmb1 and xmb4 in that cell, so the
+tail, folding sources and cascode branches keep their mirror ratios. Its
+devices are listed below (W and L in um, resistor lengths as drawn at tt).
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,18 @@ into the gates of the two folding sources (140/20 each, about 45 pF), which
 took about 150 us to charge after a 10 us ramp at slow_cold, so a second
 start-up pulls pb low until xmp6 lifts bn2. The netlist is ``swegm/templates/bias_wide.spice``.
 
+In sh_ota the wide cell is drawn with xrv as three segments of 72 um in
+series (xrva, xrvb, xrvc) and with the pb diode named xppa, xppb. The study
+ran the cell with one resistor of 216 um. The four extra heads and the
+substrate term of the two upper segments lower R by 0.034% at tt, and the
+tail of sh_ota lies 0.037% above that of the study's copy with the wide
+cell (ngspice at tt, ``tests/test_bias_study.py``, 2026-12-25).
+
 2 Bias types
 ============
 
 Four cells were run, each a subcircuit of kit devices with the ports above
-and the drawn cascode bias (``swegm/templates/bias_*.spice``).
+and the cascode bias of sh_ota (``swegm/templates/bias_*.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +127,7 @@ and the drawn cascode bias (``swegm/templates/bias_*.spice``).
      - Reference
      - Start-up
    * - cgm
-     - the constant-gm cell of sh_ota as drawn (xmb1 to xmb4, xrb 38 um), cut from ``design/sh_ota/sh_ota.spice``
+     - the constant-gm cell that biased sh_ota before the wide cell (xmb1 to xmb4, xrb 38 um), kept as drawn in ``swegm/templates/bias_cgm.spice``
      - as drawn, pulls pb low
    * - vgsr
      - VGS/R with the sensing device at the size of xmb1 (4/8), so nb is its gate, xrv 268 um
@@ -133,21 +140,24 @@ and the drawn cascode bias (``swegm/templates/bias_*.spice``).
      - as in section 1
 
 The resistor lengths set each type's tail current at tt within 1% of the
-drawn cell's, in ngspice runs of the cell at tt. The start-up of the drawn
-cell latched the vgsr cell at slow_cold and fast_hot, with no tail current
-and 12 to 21 uA in the bias, because pulling pb low holds the drain of the
-follower below its source.
+constant-gm cell's, in ngspice runs of the cell at tt. The start-up of the
+constant-gm cell latched the vgsr cell at slow_cold and fast_hot, with no
+tail current and 12 to 21 uA in the bias, because pulling pb low holds the
+drain of the follower below its source.
 
 3 Testbench
 ===========
 
 Each cell replaces the bias devices of a copy of sh_ota, with the rest of
 the OTA as drawn. The copy is built from ``design/sh_ota/sh_ota.spice`` by
-the runner. Both inputs sit at 1.25 V and a controlled source holds out at
-the voltage of o1, as in the operating testbench of sh_ota. The output
-current is the drain current of the tail xmt, read by a 0 V source in its
-drain, and is the same quantity for every type. The bias takes its supply
-through a 0 V source of its own, whose current is the bias current below.
+the runner, which cuts out the wide cell now drawn there, its cascode bias
+included. The devices left are those the constant-gm cell biased when the
+study was first run. Both inputs sit at 1.25 V and a controlled source
+holds out at the voltage of o1, as in the operating testbench of sh_ota.
+The output current is the drain current of the tail xmt, read by a 0 V
+source in its drain, and is the same quantity for every type. The bias
+takes its supply through a 0 V source of its own, whose current is the bias
+current below.
 
 Every type is run at the five corners of the specification in two views.
 In the ngspice view the resistors are drawn as listed. In the coefficient
@@ -170,7 +180,11 @@ temperature (``Passives.scaled_length``). The figures are read as follows.
 
 The figures come from ``python -m swegm.bias_study``, run on 2026-12-25
 (68 ngspice runs, four at a time, 42 s), which writes one folder a run
-under ``build/bias_study``.
+under ``build/bias_study``. It was run again on 2026-12-25 after the wide
+cell had replaced the bias of sh_ota, with the constant-gm cell read from
+its own netlist, and every figure of section 4 came out the same to its
+last printed digit. The decks of that run differ from the first ones in
+comment lines only.
 
 4 Results
 =========
@@ -334,9 +348,9 @@ The supply sensitivity agrees between the views within 0.01 %/V.
      - 13.2
      - 3.46%
 
-After the 10 us ramp the drawn cell drives the tail to about 20 uA for a
-few microseconds, because its start-up pulls pb low, and it is within 5%
-only after 50 us. After the same ramp in the ngspice view the sum cell's
+After the 10 us ramp the constant-gm cell drives the tail to about 20 uA
+for a few microseconds, because its start-up pulls pb low, and it is within
+5% only after 50 us. After the same ramp in the ngspice view the sum cell's
 tail stays about 13% low from 5 to 50 us and is within 5% at 100 us, which
 was not traced further.
 
@@ -367,16 +381,16 @@ sensitivity and mismatch do not rule it out.
   sum (13.8).
 - Its mismatch sigma of 3.46% is the largest of the four, from the short
   PMOS mirror that returns the resistor current. Even at 3 sigma above its
-  fast_hot current (1.935 uA times 1.104, 2.14 uA) it stays below the drawn
-  cell's 2.715 uA, and at 3 sigma below its slow_cold current (1.26 uA) it
-  stays above the drawn cell's 0.971 uA.
+  fast_hot current (1.935 uA times 1.104, 2.14 uA) it stays below the
+  constant-gm cell's 2.715 uA, and at 3 sigma below its slow_cold current
+  (1.26 uA) it stays above the constant-gm cell's 0.971 uA.
 
-Against the drawn cell with the coefficient, the tail at fast_hot drops
-from 2.715 to 1.935 uA and at slow_cold rises from 0.971 to 1.405 uA. Its
-costs are 0.36 uA more bias current at tt (1.53 against 1.16 uA), a spread
-of 1.72 in the ngspice view (fast_cold over slow_hot, against 2.01 for the
-drawn cell), 216 um of res_xhigh_po_0p35 in place of 38 um and a 400 um2
-gate capacitor.
+Against the constant-gm cell with the coefficient, the tail at fast_hot
+drops from 2.715 to 1.935 uA and at slow_cold rises from 0.971 to 1.405 uA.
+Its costs are 0.36 uA more bias current at tt (1.53 against 1.16 uA), a
+spread of 1.72 in the ngspice view (fast_cold over slow_hot, against 2.01
+for the constant-gm cell), 216 um of res_xhigh_po_0p35 in place of 38 um
+and a 400 um2 gate capacitor.
 
 7 Model of the chosen cell
 ==========================
@@ -445,4 +459,5 @@ It did not run the sf and fs corners or the crossings of the swegm
 architecture (section 2.3), noise, layout or area, and start-up only at
 slow_cold. The mismatch figures are from the ngspice view at tt, and the bias current's
 effect on the OTA's gain, phase margin and settling was not run. The
-re-size of the OTA around the chosen bias is a later step.
+three-segment resistor of sh_ota was compared with the study's cell at tt
+only. The re-size of the OTA around the chosen bias is a later step.
