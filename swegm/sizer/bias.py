@@ -138,18 +138,14 @@ def _settled(step, start, name, corner):
                       f"{SETTLE_LOOPS} passes at {corner.name}")
 
 
-def wide_point(models, corner, cell, tail, pair, reference, view="ngspice"):
-    """Currents in A and nodes in V of the wide cell driving the tail of sh_ota.
+def core_point(models, corner, devices, ohm):
+    """Current in A and nodes in V of the VGS/R core with ohm in its resistor.
 
-    The core current solves I = VGS(I)/R, with VGS that of xmv1 at the
-    current xmv3 returns to it and at the drain voltage vv where the follower
-    xmv2 holds it. The output xo2 mirrors the diode xmv4 into the nb diode
-    xon, and the tail is looked up at nb and at the drain voltage the pair
-    leaves it with both inputs at the reference.
+    The core current solves I = VGS(I)/R, with VGS that of the sensing device
+    at the current the mirror returns to it and at the drain voltage vv where
+    the follower holds it.
     """
-    devices = cell.devices
     vdd = corner.vdd
-    ohm = resistance(models, corner, cell.resistance_length, view)
 
     # Far from the fixed point a drain can fall below the grid, so it is held
     # at the grid's first drain voltage there.
@@ -174,16 +170,35 @@ def wide_point(models, corner, cell, tail, pair, reference, view="ngspice"):
     except (equations.EquationError, tables.TableError) as error:
         raise SizingError(f"the wide cell has no operating point at {corner.name} "
                           f"({error})") from None
-    nodes = core(core_current)
+    return {"current": core_current, **core(core_current)}
 
-    # output into the nb diode
-    output = {}
+
+def output_point(models, corner, output, diode, vsg):
+    """Current of the output device into the nb diode, and nb."""
+    found = {}
 
     def nb_step(nb):
-        output["current"] = current(models, corner, devices["output"], nodes["vsg"], vdd - nb)
-        return diode_voltage(models, corner, devices["output_diode"], output["current"])
+        found["current"] = current(models, corner, output, vsg, corner.vdd - nb)
+        return diode_voltage(models, corner, diode, found["current"])
 
     nb = _settled(nb_step, 0.6, "nb diode", corner)
+    return found["current"], nb
+
+
+def wide_point(models, corner, cell, tail, pair, reference, view="ngspice"):
+    """Currents in A and nodes in V of the wide cell driving the tail of sh_ota.
+
+    The output xo2 mirrors the diode xmv4 into the nb diode xon, and the tail
+    is looked up at nb and at the drain voltage the pair leaves it with both
+    inputs at the reference.
+    """
+    devices = cell.devices
+    vdd = corner.vdd
+    edge = tables.DRAIN[0]
+    ohm = resistance(models, corner, cell.resistance_length, view)
+    nodes = core_point(models, corner, devices, ohm)
+    output, nb = output_point(models, corner, devices["output"], devices["output_diode"],
+                              nodes["vsg"])
 
     # Tail at the drain voltage the pair leaves it. Passes of node = vr - VGS
     # still moved 0.2 mV after 12 passes at fast_cold, so the node is solved
@@ -200,7 +215,7 @@ def wide_point(models, corner, cell, tail, pair, reference, view="ngspice"):
         raise SizingError(f"the tail of sh_ota has no drain voltage at {corner.name} "
                           f"({error})") from None
     return {
-        "core": core_current, "returned": nodes["returned"], "output": output["current"],
+        "core": nodes["current"], "returned": nodes["returned"], "output": output,
         "tail": current(models, corner, tail, nb, tail_node), "resistance": ohm,
         "nodes": {"nv": nodes["nv"], "vv": nodes["vv"], "pv": nodes["pv"], "nb": nb,
                   "tail": tail_node},

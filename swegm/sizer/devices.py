@@ -79,14 +79,23 @@ def device(kind, width, length, even=False):
 
 # Instance names of sh_ota and the role of each
 INSTANCES = {
-    "xmb1":  ("bias_diode",     "beta multiplier, diode"),
-    "xmb2":  ("bias_wide",      "beta multiplier, wide device"),
-    "xmb3":  ("bias_mirror",    "beta multiplier, PMOS mirror"),
-    "xmb4":  ("bias_mirror",    "beta multiplier, PMOS diode"),
-    "xms1a": ("startup_p",      "start-up pull-up"),
-    "xms1b": ("startup_p",      "start-up pull-up"),
-    "xms2":  ("startup_n",      "start-up sense"),
-    "xms3":  ("startup_kick",   "start-up kick"),
+    "xmv1":  ("ref_sense",      "VGS/R reference, sensing device"),
+    "xmv2":  ("ref_follower",   "VGS/R reference, follower"),
+    "xmv3":  ("ref_mirror",     "VGS/R reference, PMOS mirror"),
+    "xmv4":  ("ref_mirror",     "VGS/R reference, PMOS diode"),
+    "xcv":   ("ref_capacitor",  "VGS/R reference, gate capacitor"),
+    "xsv1a": ("startup_p",      "start-up pull-up"),
+    "xsv1b": ("startup_p",      "start-up pull-up"),
+    "xsv2":  ("startup_sense",  "start-up sense of the reference"),
+    "xsv3":  ("startup_kick",   "start-up kick"),
+    "xo2":   ("ref_output",     "reference output"),
+    "xon":   ("bias_diode",     "nb diode"),
+    "xpn":   ("bias_diode",     "pb branch sink"),
+    "xpp":   ("bias_mirror",    "pb diode"),
+    "xsp1a": ("startup_p",      "start-up pull-up"),
+    "xsp1b": ("startup_p",      "start-up pull-up"),
+    "xsp2":  ("startup_n",      "start-up sense of pb"),
+    "xsp3":  ("startup_kick",   "start-up kick"),
     "xmp5":  ("cascode_bias_p", "PMOS cascode bias diode"),
     "xmn5":  ("bias_sink",      "PMOS cascode bias sink"),
     "xmp6":  ("bias_source",    "NMOS cascode bias source"),
@@ -105,15 +114,20 @@ INSTANCES = {
 }
 
 
-RESISTORS = {"xrb": "beta multiplier", "xrp": "PMOS cascode bias", "xrn": "NMOS cascode bias"}
+RESISTORS = {"xrva": "VGS/R reference", "xrvb": "VGS/R reference", "xrvc": "VGS/R reference",
+             "xrp": "PMOS cascode bias", "xrn": "NMOS cascode bias"}
+REFERENCE_RESISTORS = ("xrva", "xrvb", "xrvc")
 
 
-# A mirror drawn as two devices in series names them by their place
+# A device drawn as two in series names them by their place
 STACK_PLACES = {"a": "upper", "b": "lower"}
+STACKED = ("mirror", "bias_mirror")
 
 
 ROLE_KINDS = {
-    "bias_diode": "nfet_01v8", "bias_wide": "nfet_01v8", "bias_mirror": "pfet_01v8",
+    "ref_sense": "nfet_01v8", "ref_follower": "nfet_01v8", "ref_mirror": "pfet_01v8",
+    "ref_capacitor": "nfet_01v8", "ref_output": "pfet_01v8", "startup_sense": "nfet_01v8",
+    "bias_diode": "nfet_01v8", "bias_mirror": "pfet_01v8",
     "startup_p": "pfet_01v8", "startup_n": "nfet_01v8", "startup_kick": "nfet_01v8",
     "cascode_bias_p": "pfet_01v8", "bias_sink": "nfet_01v8", "bias_source": "pfet_01v8",
     "cascode_bias_n": "nfet_01v8", "tail": "nfet_01v8", "pair": "nfet_01v8",
@@ -122,20 +136,28 @@ ROLE_KINDS = {
 }
 
 
-# Start-up devices carry no current once the bias runs, so they are sized by
-# rule, with narrow long pull-ups outside the tables' width bin.
+# Start-up devices carry no current once the bias runs and the gate
+# capacitor carries none at all, so they are sized by rule, some outside the
+# tables' width bin.
 STARTUP_NOTE = "carries no current once the bias runs, no operating point"
+CAPACITOR_NOTE = "gate capacitor, no operating point"
 
 
 STARTUP = {
-    "startup_p":    Device("pfet_01v8", 1.0, 20.0),
-    "startup_n":    Device("nfet_01v8", 10.0, BIAS_LENGTH),
-    "startup_kick": Device("nfet_01v8", 1.0, 1.0),
+    "startup_p":     Device("pfet_01v8", 1.0, 20.0),
+    "startup_n":     Device("nfet_01v8", 10.0, BIAS_LENGTH),
+    "startup_kick":  Device("nfet_01v8", 1.0, 1.0),
+    "startup_sense": Device("nfet_01v8", 160.0, 1.0, 16),
+    "ref_capacitor": Device("nfet_01v8", 20.0, 20.0),
 }
 
 
-# The PMOS mirror of the beta multiplier works at two drain voltages
-POINT_KEYS = {"xmb3": "bias_mirror.nb"}
+def note(role):
+    return CAPACITOR_NOTE if role == "ref_capacitor" else STARTUP_NOTE
+
+
+# Devices that work at two points, by the key of the second
+POINT_KEYS = {"xmv3": "ref_mirror.vv", "xpn": "bias_diode.pb"}
 
 
 def instances(devices):
@@ -211,7 +233,7 @@ def read_ota(path):
     parts = {}
     for name, (role, _) in INSTANCES.items():
         stacked = [name + suffix for suffix in STACK_PLACES]
-        if role == "mirror" and name not in given and all(one in given for one in stacked):
+        if role in STACKED and name not in given and all(one in given for one in stacked):
             part = Stack(*(_given_device(path, one, given.pop(one), role) for one in stacked))
         elif name in given:
             part = _given_device(path, name, given.pop(name), role)

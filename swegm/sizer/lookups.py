@@ -179,7 +179,13 @@ def _stack_gate(models, corner, stack, drain_current, vds):
     high = vds - tables.DRAIN[0]
     if high <= 1e-4:
         raise SizingError(f"the stack has {vds:.3f} V of drain at {corner.name}")
+
+    # A long stack far from its current can need a gate above the grid, so the
+    # inner node is bracketed below that point.
+    top = tables.GATE[-1]
     try:
+        if gate(high) > top:
+            high = brentq(lambda node: gate(node) - top, 1e-6, high, xtol=1e-9)
         node = brentq(excess, 1e-6, high, xtol=1e-9)
     except ValueError:
         raise SizingError(f"the stack cannot carry {drain_current * 1e6:.3g} uA with "

@@ -7,8 +7,10 @@ import math
 from scipy.optimize import brentq
 
 from swegm import equations, tables
+from swegm.sizer import bias
 from swegm.sizer.spec import SizingError
-from swegm.sizer.devices import BIAS_LENGTH, Device, FINGER_MIN, device, snap
+from swegm.sizer.devices import (BIAS_LENGTH, Device, FINGER_MIN, REFERENCE_RESISTORS, Stack,
+                                 device, snap)
 from swegm.sizer.lookups import (BIAS_STEP, check_bin, current, diode_voltage, gate_voltage,
                                  rounded_bias, small_signal)
 
@@ -22,8 +24,7 @@ GAMMA = 2 / 3
 
 
 # Fixed choices of the sizer
-REFERENCE = 0.25e-6          # current of each beta-multiplier branch
-MULTIPLIER = 4               # width ratio of the beta multiplier
+REFERENCE = 0.25e-6          # current of each bias branch at tt
 BIAS_FINGER = 10.0           # width of the nfet bias diode
 MIRROR_DRAIN = 0.20          # VDS of the mirror devices
 PAIR_GM_ID = 20.0
@@ -31,27 +32,29 @@ FOLD_GM_ID = 12.0
 MIRROR_GM_ID = 10.0
 PAIR_LENGTH = 2.0
 
+# Roles of sh_ota that make up the VGS/R core of the wide cell
+CORE_ROLES = {"sense": "ref_sense", "follower": "ref_follower", "mirror": "ref_mirror",
+              "mirror_diode": "ref_mirror"}
 
-def reference_current(models, corner, design, resistance):
-    """Branch current of the beta multiplier with its resistor at the corner."""
-    diode, wide = design.devices["bias_diode"], design.devices["bias_wide"]
-    pmos = design.devices["bias_mirror"]
 
-    def excess(log_current):
-        branch = math.exp(log_current)
-        nb = diode_voltage(models, corner, diode, branch)
-        drop = branch * resistance
-        if nb - drop <= 0:
-            return -1.0
-        pb = corner.vdd - diode_voltage(models, corner, pmos, branch)
-        wide_current = current(models, corner, wide, nb - drop, max(pb - drop, 0.05),
-                               min(drop, tables.BODY[-1]))
-        return math.log(wide_current / branch)
+def bias_point(models, corner, devices, resistance):
+    """Core, output and pb branch of the wide cell with its resistors at the corner."""
+    ohm = sum(resistance[name] for name in REFERENCE_RESISTORS)
+    core = bias.core_point(models, corner, {key: devices[role]
+                                            for key, role in CORE_ROLES.items()}, ohm)
+    output, nb = bias.output_point(models, corner, devices["ref_output"],
+                                   devices["bias_diode"], core["vsg"])
 
-    try:
-        return math.exp(brentq(excess, math.log(1e-9), math.log(5e-6), xtol=1e-6))
-    except ValueError:
-        raise SizingError(f"the beta multiplier has no operating point at {corner.name}") from None
+    # pb diode, fed by the twin of the nb diode at the drain voltage pb
+    found = {}
+
+    def pb_step(pb):
+        found["current"] = current(models, corner, devices["bias_diode"], nb, pb)
+        return corner.vdd - diode_voltage(models, corner, devices["bias_mirror"],
+                                          found["current"])
+
+    pb = bias._settled(pb_step, corner.vdd - 0.8, "pb diode", corner)
+    return {"core": core, "output": output, "nb": nb, "pb": pb, "pb_branch": found["current"]}
 
 
 def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4), coefficient=False):
@@ -70,10 +73,9 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4), coefficient
                           design.resistors[name], level, corner.temperature)
                       for name, value in resistance.items()}
 
-    reference = reference_current(models, corner, design, resistance["xrb"])
-    nb = diode_voltage(models, corner, devices["bias_diode"], reference)
-    vsg_mirror = diode_voltage(models, corner, devices["bias_mirror"], reference)
-    pb = vdd - vsg_mirror
+    wide = bias_point(models, corner, devices, resistance)
+    core, reference, nb, pb = wide["core"], wide["output"], wide["nb"], wide["pb"]
+    vsg_mirror = vdd - pb
 
     # cascode bias branches, each sink at the voltage of the node it feeds
     bp2, bn2 = vdd / 2, vdd / 2
@@ -131,17 +133,22 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4), coefficient
     }
 
     # bias devices, each at the nodes the branches above settled on
-    drop_b = reference * resistance["xrb"]
     vsg_p = vdd - drop_p - bp2
     vgs_n = bn2 - drop_n
+    nv, vv = core["nv"], core["vv"]
     points.update({
+        "ref_sense": small_signal(models, corner, devices["ref_sense"], nv, vv),
+        "ref_follower": small_signal(models, corner, devices["ref_follower"], vv - nv,
+                                     core["pv"] - nv, nv),
+        "ref_mirror": small_signal(models, corner, devices["ref_mirror"], core["vsg"],
+                                   core["vsg"]),
+        "ref_mirror.vv": small_signal(models, corner, devices["ref_mirror"], core["vsg"],
+                                      vdd - vv),
+        "ref_output": small_signal(models, corner, devices["ref_output"], core["vsg"], vdd - nb),
         "bias_diode": small_signal(models, corner, devices["bias_diode"], nb, nb),
-        "bias_wide": small_signal(models, corner, devices["bias_wide"], nb - drop_b,
-                                  pb - drop_b, drop_b),
+        "bias_diode.pb": small_signal(models, corner, devices["bias_diode"], nb, pb),
         "bias_mirror": small_signal(models, corner, devices["bias_mirror"], vsg_mirror,
                                     vsg_mirror),
-        "bias_mirror.nb": small_signal(models, corner, devices["bias_mirror"], vsg_mirror,
-                                       vdd - nb),
         "bias_sink": small_signal(models, corner, devices["bias_sink"], nb, bp2),
         "cascode_bias_p": small_signal(models, corner, devices["cascode_bias_p"], vsg_p, vsg_p,
                                        drop_p),
@@ -169,12 +176,15 @@ def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4), coefficient
                                            mirror_vgs, down, mirror_node),
         }
 
-    bias_current = 2 * reference + sink + source
+    bias_current = (core["current"] + core["returned"] + reference + wide["pb_branch"] + sink
+                    + source)
     return {
-        "reference": reference, "tail": tail, "fold": fold, "branch": branch,
+        "core": core["current"], "reference": reference, "tail": tail, "fold": fold,
+        "branch": branch,
         "sink": sink, "source": source, "bias": bias_current,
         "ota": 2 * fold + bias_current,
-        "nodes": {"nb": nb, "pb": pb, "bp2": bp2, "bn2": bn2, "tail": tail_node,
+        "nodes": {"nv": core["nv"], "vv": core["vv"], "pv": core["pv"], "nb": nb, "pb": pb,
+                  "bp2": bp2, "bn2": bn2, "tail": tail_node,
                   "f": fold_node, "o1": o1, "m": mirror_node},
         "points": points, "outputs": outputs_at, "resistance": resistance,
     }
@@ -251,30 +261,57 @@ def size_ota(models, budget, tail_ratio, fold_extra, mirror_length, fold_length,
     mirror_cascode = _sized_by_density(models, corner, "nfet_01v8", branch, cascode_gm_id,
                                        cascode_length, 0.4, MIRROR_DRAIN)
 
-    # bias devices mirror by width at equal length
+    # The VGS/R core is the study's cell, its output scaled to REFERENCE at tt.
+    cell = bias.read_cell()
+    if cell.devices["mirror"] != cell.devices["mirror_diode"]:
+        raise SizingError(f"{cell.source}: the mirror of the core differs from its diode")
+    cell_core = {key: cell.devices[key] for key in CORE_ROLES}
+    core_devices = {role: cell.devices[key] for key, role in CORE_ROLES.items()}
+    segment = snap(cell.resistance_length / len(REFERENCE_RESISTORS))
+    core = _core_current(models, corner, cell_core, segment)
+    mirror_diode = cell.devices["mirror_diode"]
+    output = device("pfet_01v8", mirror_diode.w * REFERENCE / core, mirror_diode.l)
+
+    # other bias devices mirror by width at equal length, the pb diode twice as long
     diode = Device("nfet_01v8", BIAS_FINGER, BIAS_LENGTH)
-    wide = device("nfet_01v8", MULTIPLIER * BIAS_FINGER, BIAS_LENGTH)
     tail_part = device("nfet_01v8", BIAS_FINGER * tail_ratio, BIAS_LENGTH)
-    mirror_width = fold_part.w * REFERENCE / fold
-    if mirror_width < FINGER_MIN:
-        raise SizingError(f"the PMOS bias diode would be {mirror_width:.2f} um wide")
-    bias_mirror = device("pfet_01v8", mirror_width, fold_part.l)
+    source_width = fold_part.w * REFERENCE / fold
+    if source_width < FINGER_MIN:
+        raise SizingError(f"the PMOS bias source would be {source_width:.2f} um wide")
+    half = device("pfet_01v8", 2 * source_width, fold_part.l)
+    bias_mirror = Stack(half, half)
+    source = device("pfet_01v8", source_width, fold_part.l)
     sink = Device("nfet_01v8", BIAS_FINGER, BIAS_LENGTH)
-    source = bias_mirror
     bias_p = device("pfet_01v8", max(cascode.w * REFERENCE / branch, FINGER_MIN), cascode.l)
     bias_n = device("nfet_01v8", max(mirror_cascode.w * REFERENCE / branch, FINGER_MIN),
                     mirror_cascode.l)
 
-    devices = {"bias_diode": diode, "bias_wide": wide, "bias_mirror": bias_mirror,
-               "bias_sink": sink, "bias_source": source, "cascode_bias_p": bias_p,
-               "cascode_bias_n": bias_n, "tail": tail_part, "pair": pair, "fold": fold_part,
-               "cascode": cascode, "mirror_cascode": mirror_cascode, "mirror": mirror}
+    devices = {**core_devices, "ref_output": output, "bias_diode": diode,
+               "bias_mirror": bias_mirror, "bias_sink": sink, "bias_source": source,
+               "cascode_bias_p": bias_p, "cascode_bias_n": bias_n, "tail": tail_part,
+               "pair": pair, "fold": fold_part, "cascode": cascode,
+               "mirror_cascode": mirror_cascode, "mirror": mirror}
     for role, part in devices.items():
-        check_bin(role, part)
+        for one in (part.upper, part.lower) if isinstance(part, Stack) else (part,):
+            check_bin(role, one)
 
     resistors = _size_resistors(models, corner, devices, branch, fold_drain)
+    resistors.update({name: segment for name in REFERENCE_RESISTORS})
     return devices, resistors, {"reference": REFERENCE, "tail": tail, "fold": fold,
                                 "branch": branch}
+
+
+# The core is the same at every point of the search, so its current at tt is
+# solved once for each set of models.
+_CORES = {}
+
+
+def _core_current(models, corner, core_devices, segment):
+    key = (id(models), corner.name, segment)
+    if key not in _CORES:
+        ohm = len(REFERENCE_RESISTORS) * models.passives.resistance(segment, corner.res)
+        _CORES[key] = bias.core_point(models, corner, core_devices, ohm)["current"]
+    return _CORES[key]
 
 
 def _length_for(models, resistance):
@@ -286,19 +323,6 @@ def _length_for(models, resistance):
 
 
 def _size_resistors(models, corner, devices, branch, fold_drain):
-    diode, wide = devices["bias_diode"], devices["bias_wide"]
-    nb = diode_voltage(models, corner, diode, REFERENCE)
-    pb = corner.vdd - diode_voltage(models, corner, devices["bias_mirror"], REFERENCE)
-
-    # beta multiplier
-    resistance = 100e3
-    for _ in range(8):
-        drop = REFERENCE * resistance
-        vgs_wide = gate_voltage(models, corner, wide, REFERENCE, max(pb - drop, 0.05), drop)
-        resistance = (nb - vgs_wide) / REFERENCE
-        if resistance <= 0:
-            raise SizingError("the beta multiplier's devices give no resistor")
-
     # PMOS cascode bias sets VSD of the folding sources
     cascode_vsg = gate_voltage(models, corner, devices["cascode"], branch, 0.4, fold_drain)
     bp2 = corner.vdd - fold_drain - cascode_vsg
@@ -321,4 +345,4 @@ def _size_resistors(models, corner, devices, branch, fold_drain):
         if rn <= 0:
             raise SizingError("the NMOS cascode bias needs no resistor")
     return {name: _length_for(models, value)
-            for name, value in (("xrb", resistance), ("xrp", rp), ("xrn", rn))}
+            for name, value in (("xrp", rp), ("xrn", rn))}

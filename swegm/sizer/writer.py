@@ -9,7 +9,7 @@ from pathlib import Path
 from swegm import equations
 from swegm.sizer.spec import FIGURES, SizingError
 from swegm.sizer.devices import (FINGER_MIN, MODELS, RESISTORS, RESISTOR_MODEL, STARTUP,
-                                 STARTUP_NOTE, instances)
+                                 instances, note)
 from swegm.sizer.bank import levels_of
 from swegm.sizer.budgets import (CHECKS, COEFFICIENT_FIGURES, COEFFICIENT_SUFFIX, area,
                                  coefficient_misses, unmet, worst)
@@ -103,7 +103,7 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
                 values[label] = typical_and_worst({corner: op["points"][key][quantity] * scale
                                                    for corner, op in operating.items()}, sense)
         elif role in STARTUP:
-            values["sized"] = STARTUP_NOTE
+            values["sized"] = note(role)
         if part.w / part.nf < FINGER_MIN - 1e-9 and role not in STARTUP:
             values["bin"] = "fingers below the tables' width bin, looked up as 10 um fingers"
         _table(lines, f"devices.{name}", values)
@@ -117,8 +117,9 @@ def render(design, figures_by_corner, found_misses, budget, models, command):
                 {corner: op["resistance"][name] / 1e3 for corner, op in declared.items()}, "max")})
 
     currents = {}
-    for label, key in (("reference_ua", "reference"), ("tail_ua", "tail"), ("fold_ua", "fold"),
-                       ("branch_ua", "branch"), ("bias_ua", "bias"), ("ota_ua", "ota")):
+    for label, key in (("core_ua", "core"), ("reference_ua", "reference"), ("tail_ua", "tail"),
+                       ("fold_ua", "fold"), ("branch_ua", "branch"), ("bias_ua", "bias"),
+                       ("ota_ua", "ota")):
         by_corner = {corner: op[key] * 1e6 for corner, op in operating.items()}
         currents[label] = typical_and_worst(by_corner, "max")
     _table(lines, "currents", currents)
