@@ -73,7 +73,7 @@ def _broken(sizes, change):
     (lambda sizes: sizes["devices"]["xmt"].update(w=-24.0), "devices.xmt.w = -24.0"),
     (lambda sizes: sizes["devices"]["xmt"].update(l="8"), "devices.xmt.l = '8'"),
     (lambda sizes: sizes["devices"]["xmt"].update(model="nokit_nfet"), "not a kit model"),
-    (lambda sizes: sizes["resistors"]["xrb"].pop("l"), "resistors.xrb.l = None"),
+    (lambda sizes: sizes["resistors"]["xrvb"].pop("l"), "resistors.xrvb.l = None"),
 ])
 def test_bad_netlist_sizes_fail(sizes, change, message):
     with pytest.raises(views.ViewError, match=message.replace(".", r"\.").replace("(", r"\(")):
