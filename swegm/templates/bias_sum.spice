@@ -45,7 +45,7 @@ xsv3  vdd  svt  vv   vss   sky130_fd_pr__nfet_01v8          w=1     l=1    nf=1
 * Sum at half the output current
 * ----------------------------------------------------------------------------
 * Each output device carries half its core's current, and nb and pb sit at
-* the current densities of the drawn xmb1 and xmb4. The kit bins pfet_01v8
+* the current densities of xmb1 and xmb4 in bias_cgm. The kit bins pfet_01v8
 * no longer than 20 um, so xpp1 and xpp2 make one device of 20/40.
 xo1   nb   pg   vdd  vdd   sky130_fd_pr__pfet_01v8          w=10    l=20   nf=1
 xo2   nb   pv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=40    l=0.5  nf=4

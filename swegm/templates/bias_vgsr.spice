@@ -8,7 +8,7 @@
 * VGS/R reference
 * ----------------------------------------------------------------------------
 * The follower xmv2 holds the gate-source voltage of xmv1 across xrv, so the
-* current is VGS/R. xmv1 has the size of the drawn xmb1, so nb keeps the
+* current is VGS/R. xmv1 has the size of xmb1 in bias_cgm, so nb keeps the
 * tail's mirror ratio. The mirror xmv3, xmv4 is wide and short because its
 * diode, xmv2 and VGS of xmv1 share 1.71 V at slow_cold. The gate capacitor
 * xcv makes vb the dominant pole of the loop, without which it oscillates

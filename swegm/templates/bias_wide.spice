@@ -29,7 +29,7 @@ xsv3  vdd  svt  vv   vss   sky130_fd_pr__nfet_01v8          w=1     l=1    nf=1
 * Output at half the core current
 * ----------------------------------------------------------------------------
 * The output device carries half the core's current, and nb and pb sit at
-* the current densities of the drawn xmb1 and xmb4. The kit bins pfet_01v8
+* the current densities of xmb1 and xmb4 in bias_cgm. The kit bins pfet_01v8
 * no longer than 20 um, so xpp1 and xpp2 make one device of 20/40.
 xo2   nb   pv   vdd  vdd   sky130_fd_pr__pfet_01v8          w=40    l=0.5  nf=4
 xon   nb   nb   vss  vss   sky130_fd_pr__nfet_01v8          w=4     l=16   nf=1
