@@ -47,23 +47,38 @@ def render(template):
     return views.render_file(CASES / template, SIZES)
 
 
+class Runs(dict):
+    """Figures of each run by key, where a run that failed raises its error when read."""
+
+    def __getitem__(self, key):
+        found = super().__getitem__(key)
+        if isinstance(found, spice.SpiceError):
+            raise found
+        return found
+
+
 def run_all(requests, folder):
     """Runs (key, deck text, cells, corner[, mismatch]) requests, one worker and folder each.
 
-    Returns the figures of every run by key. A run that fails raises its
-    error here, so no figure is missing silently.
+    Returns the figures of every run by key. A run that ngspice could not
+    finish, or whose deck reports an error, raises that error where its
+    figures are read, so no figure is missing silently and the other runs
+    are still judged.
     """
     folder = Path(folder)
 
     def one(index, request):
         key, text, cells, corner, *mismatch = request
         deck = spice.deck(text, cells, corner, mismatch=bool(mismatch and mismatch[0]))
-        return key, spice.run(deck, folder / f"run{index}")
+        try:
+            return key, spice.run(deck, folder / f"run{index}")
+        except spice.SpiceError as error:
+            return key, error
 
     workers = max(1, min(len(requests), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(workers) as pool:
         done = [pool.submit(one, index, request) for index, request in enumerate(requests)]
-        return dict(future.result() for future in done)
+        return Runs(future.result() for future in done)
 
 
 @functools.cache

@@ -8,7 +8,7 @@ import math
 import numpy
 import pytest
 
-from swegm import views
+from swegm import spice, views
 from tests import comparison
 
 CASES = comparison.CASES
@@ -165,6 +165,13 @@ def review_prediction():
 # ----------------------------------------------------------------------------
 # Readouts
 # ----------------------------------------------------------------------------
+
+def test_failed_run_raises_where_it_is_read():
+    found = comparison.Runs({"good": {"x": [1.0]}, "bad": spice.SpiceError("still moves")})
+    assert found["good"] == {"x": [1.0]}
+    with pytest.raises(spice.SpiceError, match="still moves"):
+        found["bad"]
+
 
 @pytest.mark.parametrize("times", [{"low": 2.0, "high": 3.0}, {"low": 3.0, "high": 2.0}])
 def test_slower_takes_the_greater_step(times):

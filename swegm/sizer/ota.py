@@ -40,8 +40,7 @@ CORE_ROLES = {"sense": "ref_sense", "follower": "ref_follower", "mirror": "ref_m
 def bias_point(models, corner, devices, resistance):
     """Core, output and pb branch of the wide cell with its resistors at the corner."""
     ohm = sum(resistance[name] for name in REFERENCE_RESISTORS)
-    core = bias.core_point(models, corner, {key: devices[role]
-                                            for key, role in CORE_ROLES.items()}, ohm)
+    core = _core(models, corner, {key: devices[role] for key, role in CORE_ROLES.items()}, ohm)
     output, nb = bias.output_point(models, corner, devices["ref_output"],
                                    devices["bias_diode"], core["vsg"])
 
@@ -301,17 +300,19 @@ def size_ota(models, budget, tail_ratio, fold_extra, mirror_length, fold_length,
                                 "branch": branch}
 
 
-# The core is the same at every point of the search, so its current at tt is
-# solved once for each set of models.
-_CORES = {}
+# The core is the same at every point of the search, so each corner's
+# solution is kept with the models that gave it.
+def _core(models, corner, core_devices, ohm):
+    found = vars(models).setdefault("bias_cores", {})
+    key = (corner.name, tuple(core_devices.items()), ohm)
+    if key not in found:
+        found[key] = bias.core_point(models, corner, core_devices, ohm)
+    return found[key]
 
 
 def _core_current(models, corner, core_devices, segment):
-    key = (id(models), corner.name, segment)
-    if key not in _CORES:
-        ohm = len(REFERENCE_RESISTORS) * models.passives.resistance(segment, corner.res)
-        _CORES[key] = bias.core_point(models, corner, core_devices, ohm)["current"]
-    return _CORES[key]
+    ohm = len(REFERENCE_RESISTORS) * models.passives.resistance(segment, corner.res)
+    return _core(models, corner, core_devices, ohm)["current"]
 
 
 def _length_for(models, resistance):
