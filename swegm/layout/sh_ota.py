@@ -128,6 +128,13 @@ def interdigitated(fingers, name, a, b, swap=False):
     return Block(name, row(fingers, (a, b), pattern))
 
 
+def interleaved(fingers, a, b):
+    """ABBA fingers of two devices for a group, with no dummies."""
+    count = fingers.matched(a, b)
+    return [fingers.take((a, b)[choice], flip=index >= count)
+            for index, choice in enumerate(abba(2 * count))]
+
+
 def common_centroid(fingers, name, a, b):
     """Two rows, ABBA over BAAB.
 
@@ -165,9 +172,14 @@ def build(circuit):
     # n-well: folding sources on top, cascodes below them
     folding = two_rows(fingers, "fold", "xmf1", "xmf2")
     cascode = interdigitated(fingers, "pcas", "xmc1", "xmc2")
+    # The start-up fingers go first so that they stack beside the cascodes
+    # and leave the last shelf to the long bias devices and the mirror.
     pmos_groups = [
-        Group("pbias", fingers.rest("xmb4") + fingers.rest("xmb3") + fingers.rest("xmp6")),
-        Group("pstart", fingers.rest("xmp5") + fingers.rest("xms1a") + fingers.rest("xms1b")),
+        Group("pstart", [*fingers.rest("xsv1a"), *fingers.rest("xsv1b"),
+                         *fingers.rest("xsp1a"), *fingers.rest("xsp1b")]),
+        Group("pbias", [*fingers.rest("xmp6"), *fingers.rest("xppa"), *fingers.rest("xppb")]),
+        Group("vmirror", interleaved(fingers, "xmv3", "xmv4")),
+        Group("pout", [*fingers.rest("xo2"), *fingers.rest("xmp5")]),
     ]
 
     # Substrate: cascoded mirror on top, input pair below it
@@ -177,12 +189,17 @@ def build(circuit):
     upper = interdigitated(fingers, "mirror_top", "xmm1a", "xmm2a")
     lower = interdigitated(fingers, "mirror_bottom", "xmm1b", "xmm2b", swap=True)
     pair = common_centroid(fingers, "pair", "xm1", "xm2")
+    # The gate capacitor fits beside no centred block, so the reference
+    # group that starts with it fills a shelf of its own.
     nmos_groups = [
         Group("tail", fingers.rest("xmt")),
-        Group("nbias", fingers.rest("xmb2")),
-        Group("nref", fingers.rest("xmb1") + fingers.rest("xms2") + fingers.rest("xmn5")),
-        Group("nstart", fingers.rest("xmn6") + fingers.rest("xms3")),
-        Group("res", [fingers.resistor(name) for name in ("xrn", "xrp", "xrb")]),
+        Group("nout", [*fingers.rest("xon"), *fingers.rest("xpn"),
+                       *fingers.rest("xmn5"), *fingers.rest("xmn6")]),
+        Group("nstart", [*fingers.rest("xsp2"), *fingers.rest("xsp3"), *fingers.rest("xsv3")]),
+        Group("vref", [*fingers.rest("xcv"), *fingers.rest("xmv1"), *fingers.rest("xmv2"),
+                       *fingers.rest("xsv2")]),
+        Group("res", [fingers.resistor(name)
+                      for name in ("xrn", "xrp", "xrva", "xrvb", "xrvc")]),
     ]
     fingers.check_all_drawn()
 
