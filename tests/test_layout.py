@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_layout.py: schematic reader and end dummies of the layout writer
+# test_layout.py: schematic reader, placement and end dummies of the writer
 # ----------------------------------------------------------------------------
 
+from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -69,7 +71,7 @@ def test_reads_the_committed_ota():
     circuit = netlist.read(OTA, "sh_ota")
 
     assert circuit.ports == ["vdd", "vss", "inp", "inn", "out"]
-    assert {"xm1", "xm2", "xmf1", "xmf2", "xrb"} <= set(circuit.devices)
+    assert {"xm1", "xm2", "xmf1", "xmf2", "xmv1", "xrva"} <= set(circuit.devices)
 
 
 # ----------------------------------------------------------------------------
@@ -117,11 +119,50 @@ def test_fails_on_unclosed_subcircuit(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# End dummies of the matched rows
+# Placement of the OTA
 # ----------------------------------------------------------------------------
 
-def build():
-    return sh_ota.build(netlist.read(OTA, "sh_ota"))
+def build(circuit=None):
+    return sh_ota.build(circuit or netlist.read(OTA, "sh_ota"))
+
+
+def test_ota_places_every_finger_once():
+    circuit = netlist.read(OTA, "sh_ota")
+    drawing, _ = build(circuit)
+
+    placed = Counter(element.device for element, *_ in drawing.instances if element.device)
+    wanted = {name: 1 if device.kind == "res" else device.fingers
+              for name, device in circuit.devices.items()}
+    assert placed == wanted
+    names = [name for _, name, *_ in drawing.instances]
+    assert len(names) == len(set(names))
+
+
+def test_reference_mirror_is_interleaved():
+    drawing, _ = build()
+    order = [element.device for element, *_ in drawing.instances
+             if element.device in ("xmv3", "xmv4")]
+
+    assert order == ["xmv3", "xmv4", "xmv4", "xmv3"] * 4
+
+
+def test_fails_on_device_left_out():
+    circuit = netlist.read(OTA, "sh_ota")
+    circuit.devices["xsv4"] = replace(circuit.devices["xsv3"], name="xsv4")
+    with pytest.raises(LayoutError, match="the floorplan does not place xsv4$"):
+        build(circuit)
+
+
+def test_fails_on_unequal_reference_mirror():
+    circuit = netlist.read(OTA, "sh_ota")
+    circuit.devices["xmv4"].params["l"] = 1.0
+    with pytest.raises(LayoutError, match="xmv3 and xmv4 must have equal w, l and nf"):
+        build(circuit)
+
+
+# ----------------------------------------------------------------------------
+# End dummies of the matched rows
+# ----------------------------------------------------------------------------
 
 
 def rows():
@@ -197,6 +238,6 @@ def test_fails_on_no_rows():
 
 
 def test_fails_on_resistor_block():
-    block = Block("res", [Resistor(350, 38000, "rb", "vss", "xrb")])
+    block = Block("res", [Resistor(350, 72000, "rv2", "vss", "xrvc")])
     with pytest.raises(LayoutError, match="block res is not a row of fingers"):
         check_dummies([block], sh_ota.RAILS)
