@@ -13,6 +13,7 @@ from tests import comparison
 
 CASES = comparison.CASES
 OTA = comparison.OTA
+FORMER_OTA = comparison.ROOT / "tests" / "fixtures" / "sh_ota_cgm.spice"
 BOLTZMANN = 1.380649e-23
 
 SETTLE = "settle_two_banks.spice.j2"
@@ -62,7 +63,8 @@ RINGING_SWITCH_OHM = 10.0
 # ----------------------------------------------------------------------------
 # Third review's two-bank probe
 # ----------------------------------------------------------------------------
-# Its conditions, and the figures it quotes for sh_ota as drawn
+# Its conditions, and the figures it quotes for sh_ota as then drawn, with
+# its constant-gm bias
 REVIEW_BANK = {"ch_pf": 4.0, "ch_prime_pf": 4.0, "a_parasitic_pf": 0.3, "x_parasitic_pf": 0.3}
 REVIEW_SWITCH_OHM = 2000.0
 REVIEW_NS = {"tt": 3940.0, "slow_cold": 4680.0}
@@ -142,6 +144,8 @@ def runs(tmp_path_factory):
     requests = [(("settle", corner), settle, [OTA], corner)
                 for corner in comparison.corners_of(SETTLING_CASES)]
     requests += [(("review", corner), review, [OTA], corner) for corner in REVIEW_CORNERS]
+    requests += [(("review_former", corner), review, [FORMER_OTA], corner)
+                 for corner in REVIEW_CORNERS]
     requests += [(("noise", corner), hold_noise, [OTA], corner)
                  for corner in comparison.corners_of(NOISE_CASES)]
     requests += [
@@ -305,7 +309,7 @@ def test_settling(runs, corner, value):
 
 @pytest.mark.parametrize("corner", REVIEW_CORNERS)
 def test_settling_in_review_conditions(runs, corner):
-    times = settling(runs[("review", corner)])
+    times = settling(runs[("review_former", corner)])
     quoted = REVIEW_NS[corner]
     assert slower(times) == pytest.approx(quoted, rel=SETTLING), \
         f"ngspice {steps_message(times)}, {quoted:.0f} ns quoted by the review"
