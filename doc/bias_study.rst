@@ -451,13 +451,172 @@ current makes the miss. A slope is held to 10% of the ngspice value, or to
 10% of the larger of the two slopes where it moves the current by less
 than 10% over its span.
 
-8 Not covered
-=============
+8 The wide cell in sh_ota
+=========================
 
-The study ran on the schematic only, with sh_ota's other devices as drawn.
-It did not run the sf and fs corners or the crossings of the swegm
-architecture (section 2.3), noise, layout or area, and start-up only at
-slow_cold. The mismatch figures are from the ngspice view at tt, and the bias current's
-effect on the OTA's gain, phase margin and settling was not run. The
+The wide cell is the bias of sh_ota, with the signal path as first drawn.
+It differs from the cell of the study in three places. The resistor is
+drawn as three segments of 72 um in series (xrva, xrvb, xrvc), which moves
+the tail by 0.04% at tt. The pb diode is named xppa and xppb. The pb
+start-up pull-down xsp3 is 0.5/20 in place of 1/1, because the 1/1 device
+pulled pb about 0.2 V below its level before bn2 turned it off, and the
+folding sources and the mirror then took some tens of microseconds to
+recover. After extraction the own row ota_startup read 0.729 uA at
+slow_hot 20 us after the 10 us ramp with the 1/1 device, against its
+minimum of 0.8 uA, and reads 1.151 uA with the 0.5/20 device.
+
+The figures of sh_ota after extraction (parasitics R and C) are given
+below, from ``signoff run signoff/sample_hold.toml`` on 2026-12-25. Gain
+and margin are given at vout 0.4, 0.9 and 1.4 V, the offset is that of the
+nominal cell, the current is the supply current of the OTA and its bias in
+unity gain, and the start-up is the tail 20 us after the 10 us and the
+100 us supply ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Phase margin (degrees)
+     - Crossing (kHz)
+     - Offset (mV)
+     - Current (uA)
+     - Start-up (uA)
+   * - tt
+     - 74.5, 77.2, 73.4
+     - 45.3, 45.3, 45.2
+     - 373, 372, 372
+     - -0.029
+     - 5.13
+     - 1.528, 1.559
+   * - slow_hot
+     - 67.0, 70.0, 63.3
+     - 45.3, 45.0, 45.1
+     - 242, 242, 241
+     - -0.069
+     - 3.81
+     - 1.169, 1.151
+   * - slow_cold
+     - 84.7, 86.2, 76.0
+     - 47.5, 46.9, 47.7
+     - 459, 460, 455
+     - -0.003
+     - 5.06
+     - 2.607, 1.560
+   * - fast_hot
+     - 63.5, 67.0, 65.9
+     - 44.5, 44.2, 43.9
+     - 298, 298, 299
+     - -0.142
+     - 5.33
+     - 1.369, 1.527
+   * - fast_cold
+     - 82.9, 85.2, 82.2
+     - 46.9, 46.9, 46.8
+     - 587, 587, 587
+     - -0.008
+     - 7.02
+     - 2.095, 2.098
+
+Over 40 mismatch samples at tt the offset is -0.037 mV at the mean and
+0.292 mV sigma, so mean - 3 sigma is -0.914 mV, outside the 0.83 mV of the
+own row ota_offset_mc. Section 9 gives the offset against the bias.
+
+Against the constant-gm cell the crossing at slow_cold rises from 310 to
+460 kHz and the worst margin moves from 41.2 degrees at slow_cold to 43.9
+degrees at fast_hot. The gain at the hot corners falls, to 63.3 dB at
+slow_hot and vout 1.4 V (65.4 dB before) and 63.5 dB at fast_hot and
+vout 0.4 V. The sizer predicts the same trend (64.3 dB at fast_hot and
+0.4 V, 63.5 dB at slow_hot and 1.4 V), and its gain error of the hold
+steps rises from 0.35 to 0.76 mV at fast_hot, so the hold-error total of
+sh_ota as drawn is 2.05 mV against 1.95. The cascode bias resistors xrp and
+xrn were sized for a current that rose with temperature, and their drops
+now fall at the hot corners. That this is the cause of the lost gain was
+not traced.
+
+The sizer's tail and OTA currents of sh_ota as drawn are given below in
+both views (``python -m swegm size --ota design/sh_ota/drawn.toml``,
+2026-12-25), in uA. The extracted cell run in both views is compared with
+them by ``tests/test_extracted_bias.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail, ngspice view
+     - Tail, coefficient view
+     - OTA, ngspice view
+     - OTA, coefficient view
+   * - tt
+     - 1.661
+     - 1.670
+     - 5.04
+     - 5.07
+   * - slow_hot
+     - 1.254
+     - 1.498
+     - 3.69
+     - 4.43
+   * - slow_cold
+     - 1.648
+     - 1.382
+     - 5.09
+     - 4.24
+   * - fast_hot
+     - 1.675
+     - 1.957
+     - 4.97
+     - 5.84
+   * - fast_cold
+     - 2.220
+     - 1.894
+     - 6.96
+     - 5.91
+
+9 Offset against the bias
+=========================
+
+The offset of sh_ota is set by its signal path, which this change left as
+drawn. The sizer gives an input-referred sigma of 0.289 mV at tt, so 3
+sigma is 0.87 mV, above the 0.83 mV of ota_offset_mc. The bias can lower
+the sigma only by lowering the folding current against the tail, which
+lowers the gm of the folding sources and of the mirror. Three such changes
+were evaluated by the sizer (``python -m swegm size --ota`` on copies of
+``design/sh_ota/drawn.toml``, 2026-12-25) and are given below, with the
+least margin of the folding current over the tail over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma at tt (mV)
+     - Folding current less tail, least (uA)
+   * - As drawn
+     - 0.289
+     - 0.074
+   * - pb diode 22/20 in place of 20/20
+     - 0.275
+     - -0.043
+   * - pb diode 24/20
+     - 0.264
+     - -0.165
+   * - nb diode xon 3.6/16 in place of 4/16
+     - 0.273
+     - -0.046
+
+Every change that brings the sigma toward 0.27 mV starves the folding
+sources at some corner, so ota_offset_mc is out of reach with the signal
+path as drawn and is listed as unmet until the OTA is re-sized. A run of
+300 samples of the extracted cell gives MC300.
+
+10 Not covered
+==============
+
+The study of sections 2 to 6 ran on the schematic only, with sh_ota's
+other devices as drawn. It did not run the sf and fs corners or the
+crossings of the swegm architecture (section 2.3), noise, layout or area,
+and start-up only at slow_cold. The mismatch figures are from the ngspice
+view at tt. The figures of section 8 after extraction are as ngspice
+simulates the kit, apart from those of the extracted bias test. The
 three-segment resistor of sh_ota was compared with the study's cell at tt
 only. The re-size of the OTA around the chosen bias is a later step.

@@ -104,16 +104,17 @@ The kit declares temperature coefficients for the body and the two heads of sky1
 
 ngspice applies the coefficients to the heads, which are plain resistors of 111.9 ohm each at typical, and drops them on the body, because the body is a resistance expression of its own node voltages. The kit's issue tracker has this open. A 50 um res_xhigh_po_0p35 therefore measures 368.58 kohm at -40, 27 and 85 C, where the declared coefficients give 431.9 kohm at -40 C (17% more) and 317.6 kohm at 85 C (14% less). `make tables` reads tc1, tc2 and tnom of both parts from the kit's model file when it builds `build/tables/passives.json`, evaluates them with the rs of each corner and records the file it read, and the ngspice run of the same build gives the head's resistance. The passives helpers give R(T) = R(tnom)(1 + tc1 dT + tc2 dT^2) for the body and the heads, and the length of res_xhigh_po_0p35 that gives that resistance in ngspice, so a bench applies the coefficient by drawing that length (43.08 um at 85 C and 58.59 um at -40 C for 50 um at typical). Against ngspice on a plain resistor with the same coefficients at -40, 27 and 85 C, R(T) agrees to the 10 digits ngspice prints, and the scaled lengths give the declared resistance within 0.00003% (tests/test_passives.py, 2026-12-25). The same tests fail once ngspice moves res_xhigh_po_0p35 by 0.1% from 27 C, so that a later ngspice which applies the coefficient is noticed.
 
-The sizer computes every figure both as ngspice simulates the resistors and with each res_xhigh_po scaled by its declared R(T) over the resistance ngspice gives at that temperature. The budgets judge the first set. The second is written to `sizes.toml` as the tables `expected.NAME_tc` and the resistors' `kohm_tc`, `python -m swegm size` prints both, and a budget that is missed only with the coefficient is listed under `unmet_with_coefficient` in the `[sizer]` table. The bias of the drawn sh_ota is a constant-gm cell, whose current goes as T/R in weak inversion, so the coefficient moves it by R/R(T) (1.149 at fast_hot, 0.846 at slow_cold) and not by its square. The table below gives the drawn sh_ota's figures from `python -m swegm size --ota design/sh_ota/drawn.toml` (2026-12-25).
+The sizer computes every figure both as ngspice simulates the resistors and with each res_xhigh_po scaled by its declared R(T) over the resistance ngspice gives at that temperature. The budgets judge the first set. The second is written to `sizes.toml` as the tables `expected.NAME_tc` and the resistors' `kohm_tc`, `python -m swegm size` prints both, and a budget that is missed only with the coefficient is listed under `unmet_with_coefficient` in the `[sizer]` table. The bias of sh_ota is a VGS/R reference (section 9), whose core current goes as VGS/R, so the coefficient moves it nearly as R/R(T), lifted by the loop gain 1/(1 - 1/(gm R)) of about 1.1. The table below gives the drawn sh_ota's figures from `python -m swegm size --ota design/sh_ota/drawn.toml` (2026-12-25). No budget of sh_ota as drawn is missed only with the coefficient.
 
 | Figure | Corner | As ngspice simulates | With the coefficient |
 |---|---|---|---|
-| Beta-multiplier branch current | fast_hot | 0.383 uA | 0.446 uA (1.166 times) |
-| Beta-multiplier branch current | slow_cold | 0.189 uA | 0.158 uA (0.835 times) |
-| Supply current of the block | fast_hot | 7.75 uA | 8.96 uA |
-| Hold-loop crossing | slow_cold | 395 kHz | 339 kHz |
-| Settling of a 0.5 V step to 1 mV | slow_cold | 4702 ns | 5394 ns |
-| DC gain at vout 1.4 V | slow_hot | 65.6 dB | 64.0 dB, below the 64.7 dB budget only with the coefficient |
+| Core current of the reference | fast_hot | 0.256 uA | 0.301 uA (1.172 times) |
+| Core current of the reference | slow_cold | 0.281 uA | 0.235 uA (0.838 times) |
+| Tail current | slow_hot | 1.254 uA | 1.498 uA |
+| Supply current of the block | fast_cold | 8.05 uA | 6.90 uA |
+| Hold-loop crossing | slow_hot | 314 kHz | 364 kHz |
+| Settling of a 0.5 V step to 1 mV | slow_hot | 5001 ns | 4355 ns |
+| DC gain at vout 1.4 V | slow_hot | 63.5 dB | 62.4 dB, both below the 64.7 dB budget |
 
 ## 7 Sizer
 
@@ -125,20 +126,21 @@ The sizer is the package `swegm.sizer`, one module a role: `spec` reads the spec
 
 The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The points are shared among worker processes forked from the sizer with its tables loaded, one for each core the process may run on, each on one thread, and `--jobs` sets another number. Results are taken in the order of the points, so the design does not depend on the number of workers. The search took 28 s on 8 cores and 95 to 103 s on 2, against 2.5 to 2.8 minutes in one process, and the sizer's tests 51 s on 8 cores and 127 s on 2 (2026-12-25). The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
 
-The search run of 2026-12-25 (`python -m swegm size --best`, 51 s on 8 cores, after the gain error over the hold steps, the resistor coefficient and the noise terms joined the model) found no design that meets every budget. The nearest misses the budgets below, so the gain at vout 1.4 V and the phase margin pull against each other in the sizer's model. A cascode wide enough to keep its gain with 0.11 V across it at slow_hot loads the folding node and costs 20 degrees or more of margin. These figures come from the model, whose margin was found 8 to 12 degrees high against ngspice.
+The search run of 2026-12-25 (`python -m swegm size --best`, after the wide VGS/R bias of section 9 replaced the constant-gm cell in the model) found no design that meets every budget. Its nearest design misses the budgets below. The gain at vout 1.4 V falls short at slow_cold, which was not traced further, and the margin now holds at 62 degrees. These figures come from the model, whose margin was found 8 to 12 degrees high against ngspice for sh_ota as drawn.
 
 | Budget | Budget value | Nearest design | With the resistor coefficient | Corner |
 |---|---|---|---|---|
-| DC gain at vout 1.4 V | at least 64.7 dB | 55.1 dB | 53.6 dB | slow_hot |
-| Phase margin of the hold loop | at least 60 degrees | 56.3 degrees at 813 kHz | 57.4 degrees at 693 kHz | slow_cold |
-| Gain error of the hold steps | at most 0.35 mV | 0.261 mV, met (0.4 to 1.4 V) | | slow_hot |
-| Hold error, mean + 3 sigma | at most 1.95 mV | 1.81 mV, met | | slow_hot |
-| Input-referred offset sigma | at most 0.379 mV | 0.364 mV, met | | slow_hot |
-| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 1986 ns, met | 2277 ns, missed | slow_cold |
-| Noise, sampled and hold phase | at most 150 uV | 130 uV, met | | slow_hot |
-| Supply current of the block | at most 10 uA | 9.97 uA, met | 11.49 uA, missed | fast_hot |
+| DC gain at vout 1.4 V | at least 64.7 dB | 56.4 dB | 58.1 dB | slow_cold |
+| Phase margin of the hold loop | at least 60 degrees | 62.1 degrees, met | 61.7 degrees, met (fast_hot) | slow_cold |
+| Gain error of the hold steps | at most 0.35 mV | 0.266 mV, met (0.4 to 1.4 V) | | slow_hot |
+| Hold error, mean + 3 sigma | at most 1.95 mV | 1.74 mV, met | | slow_hot |
+| Input-referred offset sigma | at most 0.379 mV | 0.349 mV, met | | fast_cold |
+| Settling of a 0.5 V step to 1 mV | at most 2000 ns | 2395 ns | 2058 ns | slow_hot |
+| Noise, sampled and hold phase | at most 150 uV | 134 uV, met | | fast_hot |
+| Supply current of the block | at most 10 uA | 10.00 uA, met | 8.56 uA, met | fast_cold |
+| Gate area of sh_ota | at most 8000 um2 | 11325 um2 | | |
 
-The hold-error total of the nearest design is made of 0.261 mV of gain error on the step from 0.4 to 1.4 V, 1.203 mV of offset (3 sigma times F = 1.1), 0.25 mV of pedestal and 0.1 mV of residue. Its balance point lies between 0.45 and 0.55 V over the corners. With the coefficient its folding sources carry 5 nA less than the tail at slow_cold.
+The hold-error total of the nearest design is made of 0.266 mV of gain error on the step from 0.4 to 1.4 V, 1.125 mV of offset (3 sigma times F = 1.1), 0.25 mV of pedestal and 0.1 mV of residue. Its balance point lies between 0.41 and 0.55 V over the corners.
 
 The model leaves out the points below.
 
@@ -146,16 +148,20 @@ The model leaves out the points below.
 - Cin is taken as half of Cgs plus Cgd, Cgb and 0.3 pF of wiring on x.
 - Flicker noise and the cascodes' noise are left out, and the channel noise factor is 2/3.
 - The bias devices' noise is left out. In ngspice they carry 41% of the hold-phase noise power of sh_ota as drawn at tt, and the one-pole hold-phase term is half of what ngspice gives (99 against 203 uV).
-- The start-up devices are sized by rule and are outside the tables' width bin.
+- The start-up devices and the gate capacitor of the reference are sized by rule, and the start-up devices are outside the tables' width bin. The pull-ups of the reference's start-up carry 0.13 uA at tt and 0.31 uA at fast_hot in ngspice, which the sizer's budget of 0.1 uA for the start-up does not cover.
 - The input pair's drain transcapacitance, a right-half-plane zero near 4 MHz for the drawn sh_ota, is not in the tables.
 - The inner node of the stacked mirror is left out of the hold loop's poles.
 
 ## 8 Sizes of sh_ota
 
-The committed `design/sample_hold/sizes.toml` holds sh_ota as drawn, carried unchanged from `design/sh_ota/drawn.toml` by `make size`, with the bank that the sizer sizes around it. `design/sh_ota/sh_ota.spice` and `benches/loop.spice` are written from it by the jinja2 templates in `swegm/templates`, and the layout writer reads the netlist written from the same sizes. Sign-off holds both committed files equal to the ones `make views` has just written. For the drawn mirror, two devices in series, the lower device is looked up below the tables' first drain voltage of 50 mV by the forward and reverse currents of the EKV model, scaled to meet the table at 50 mV.
+The committed `design/sample_hold/sizes.toml` holds sh_ota as drawn, carried unchanged from `design/sh_ota/drawn.toml` by `make size`, with the bank that the sizer sizes around it. `design/sh_ota/sh_ota.spice` and `benches/loop.spice` are written from it by the jinja2 templates in `swegm/templates`, and the layout writer reads the netlist written from the same sizes. Sign-off holds both committed files equal to the ones `make views` has just written. For the drawn mirror and the pb diode of the bias, each two devices in series, the lower device is looked up below the tables' first drain voltage of 50 mV by the forward and reverse currents of the EKV model, scaled to meet the table at 50 mV. Where a long stack far from its current would need a gate voltage above the tables' grid, its inner node is bracketed below that point.
 
-Every figure that the sizer writes for sh_ota and its bank was compared with ngspice at tt and at the figure's worst corner by `tests/test_compare_ota.py`, `tests/test_compare_tracking.py`, `tests/test_compare_settling.py` and `tests/test_loop_bench.py` on 2026-12-25, and the report Sizer figures of sh_ota and ngspice (sections 2 to 5, in `doc`) gives each figure beside its ngspice run. The operating points, the currents, the gain at each level, the offset sigma, the tracking time constant, the sampled noise and the settling at slow_cold agree within their tolerances. The phase margin is 8 to 12 degrees high, the crossing 18% high, the settling at tt 25% short and the hold-phase noise half the simulated figure. These misses are failing tests listed in `signoff/pending`.
+Every figure that the sizer writes for sh_ota and its bank was compared with ngspice at tt and at the figure's worst corner by `tests/test_compare_ota.py`, `tests/test_compare_tracking.py`, `tests/test_compare_settling.py`, `tests/test_compare_gain.py` and `tests/test_loop_bench.py` on 2026-12-25, with sh_ota biased by the wide VGS/R cell, and the report Sizer figures of sh_ota and ngspice (in `doc`) gives each figure beside its ngspice run. The operating points, the currents, the gain at each level, the input difference over the hold levels, the offset sigma, the tracking time constant and the sampled noise agree within their tolerances. The phase margin is 9 to 10 degrees high, the crossing 20 to 22% high, the settling 26% short at tt and 25% or more at slow_hot, and the hold-phase noise half the simulated figure. These misses are failing tests listed in `signoff/pending`.
 
 ## 9 Bias of sh_ota
 
-sh_ota as drawn is biased by a constant-gm cell in weak inversion, whose current goes as T/R. Its tail current spreads 2.01 times over the five corners as ngspice simulates the kit and 2.80 times with the kit's resistor coefficient, and the hold loop pays that spread twice, in settling at the corner of least current and in supply current at the corner of most. The report Bias of sh_ota over the corners (in `doc`) compares it with a VGS/R reference, a sum of PTAT and VGS/R shares and a VGS/R reference whose sensing device is a wide nfet_01v8 in weak inversion, each inside a copy of sh_ota at the five corners in both views. The last spreads 1.38 times with the coefficient and 1.72 times without it, starts within 10 us of a 10 us supply ramp at slow_cold and was chosen. `python -m swegm.bias_study` runs the study (68 ngspice runs in 42 s on 8 cores, 2026-12-25). The chosen cell is not yet drawn into sh_ota, which keeps its constant-gm cell. The sizer models the chosen cell (`swegm.sizer.bias`, printed by `python -m swegm bias-model`) by solving I = VGS(I)/R with xmv1 looked up at its drain voltage and the mirrors and tail taken from the tables, with the resistor as ngspice simulates it and with the kit's coefficient. Against the study's ngspice runs its tail currents at tt, slow_cold and fast_hot agree within 1.7% and its spreads within 2.8% in both views, and its temperature slopes within 5.3%, apart from the ff slope with the coefficient (0.505 against 0.576 nA/K), which is a listed miss.
+sh_ota is biased by a VGS/R reference whose sensing device is a wide nfet_01v8 in weak inversion (type wide), whose VGS falls with temperature at about the rate the kit declares for res_xhigh_po. It replaced a constant-gm cell, whose current goes as T/R and spread 2.01 times over the five corners as ngspice simulates the kit and 2.80 times with the kit's resistor coefficient. The hold loop pays that spread twice, in settling at the corner of least current and in supply current at the corner of most. The report Bias of sh_ota over the corners (in `doc`) compares the constant-gm cell, a VGS/R reference, a sum of PTAT and VGS/R shares and type wide, each inside a copy of sh_ota at the five corners in both views. Type wide spreads 1.38 times with the coefficient and 1.72 times without it and starts within 10 us of a 10 us supply ramp at slow_cold. `python -m swegm.bias_study` runs the study (68 ngspice runs in 42 s on 8 cores, 2026-12-25). The constant-gm cell is kept for the study in `swegm/templates/bias_cgm.spice`.
+
+In sh_ota the cell's 216 um resistor is drawn as three segments of 72 um, and the start-up that pulls pb low is a 0.5/20 device in place of the study's 1/1, which pulled pb so far below its level that the tail stood at 0.73 uA 20 us after a 10 us ramp at slow_hot after extraction, below the 0.8 uA of ota_startup. The OTA's other sizes are as first drawn. Section 8 of the report gives the figures of sh_ota after extraction at every corner. Against the constant-gm cell the worst phase margin moves from 41.2 degrees at slow_cold to 43.9 degrees at fast_hot, the gain at the hot corners falls to 63.3 dB (slow_hot, vout 1.4 V), and the supply current of the OTA is 5.13 uA at tt and 7.02 uA at fast_cold, its greatest, against 4.70 uA at tt and 6.84 uA at fast_hot before.
+
+The sizer models the cell (`swegm.sizer.bias`, printed by `python -m swegm bias-model`) by solving I = VGS(I)/R with xmv1 looked up at its drain voltage and the mirrors and tail taken from the tables, with the resistor as ngspice simulates it and with the kit's coefficient. sh_ota's operating point in the sizer takes its bias from the same model, with the stacked pb diode solved over its inner node. Against the study's ngspice runs the model's tail currents at tt, slow_cold and fast_hot agree within 1.7% and its spreads within 2.8% in both views, and its temperature slopes within 5.3%, apart from the ff slope with the coefficient (0.505 against 0.576 nA/K), which is a listed miss. `tests/test_extracted_bias.py` runs the bias of the extracted sh_ota at each corner in both views and compares its currents with the sizer's.
