@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -200,6 +201,38 @@ def test_branch_of_no_finger_fails():
 
 def test_startup_figures_follow_the_printed_order():
     assert extracted.startup({"tail_ua": [1.25, 1.63]}) == {10: 1.25, 100: 1.63}
+
+
+def bench_ramps(text):
+    """Ramp in us and read time in us of each tail_ua the bench prints, in order."""
+    ramps = {name: float(end) for name, end in
+             re.findall(r"^(v\w+)\s+\w+\s+0\s+pwl\(0 0 ([\d.]+)u \{vdd\}\)", text, re.M)}
+    outputs = {node: supply for supply, node in
+               re.findall(r"^x\w+\s+(\w+)\s+0\s+\w+\s+\w+\s+(\w+)\s+sh_ota$", text, re.M)}
+    probes = {source.lower(): node for source, node in
+              re.findall(r"^(v\w+)\s+(\w+)\s+\w+\s+0$", text, re.M)}
+    reads = {name: (source, float(time)) for name, source, time in
+             re.findall(r"^meas tran (\w+) find i\((\w+)\) at=([\d.]+)u$", text, re.M)}
+    scaled = dict(re.findall(r"^let (\w+) = 1e6 \* (\w+)$", text, re.M))
+    found = []
+    for name in re.findall(r'^echo "tail_ua = \$&(\w+)"$', text, re.M):
+        source, time = reads[scaled[name]]
+        found.append((ramps[outputs[probes[source]]], time))
+    return found
+
+
+def test_ramps_follow_the_order_the_bench_prints():
+    found = bench_ramps(extracted.STARTUP.read_text())
+    assert found == [(ramp, ramp + 20) for ramp in extracted.RAMPS_US]
+
+
+def test_bench_with_its_reads_swapped_is_seen():
+    text = extracted.STARTUP.read_text()
+    swapped = text.replace('"tail_ua = $&fast_ua"', '"tail_ua = $&first"').replace(
+        '"tail_ua = $&slow_ua"', '"tail_ua = $&fast_ua"').replace(
+        '"tail_ua = $&first"', '"tail_ua = $&slow_ua"')
+    assert swapped != text
+    assert bench_ramps(swapped) == [(100, 120), (10, 30)]
 
 
 @pytest.mark.parametrize("values", [[], [1.25], [1.25, 1.63, 1.7], [1.25, math.inf]])
