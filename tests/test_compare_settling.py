@@ -8,11 +8,12 @@ import math
 import numpy
 import pytest
 
-from swegm import views
+from swegm import spice, views
 from tests import comparison
 
 CASES = comparison.CASES
 OTA = comparison.OTA
+FORMER_OTA = comparison.ROOT / "tests" / "fixtures" / "sh_ota_cgm.spice"
 BOLTZMANN = 1.380649e-23
 
 SETTLE = "settle_two_banks.spice.j2"
@@ -62,7 +63,8 @@ RINGING_SWITCH_OHM = 10.0
 # ----------------------------------------------------------------------------
 # Third review's two-bank probe
 # ----------------------------------------------------------------------------
-# Its conditions, and the figures it quotes for sh_ota as drawn
+# Its conditions, and the figures it quotes for sh_ota as then drawn, with
+# its constant-gm bias
 REVIEW_BANK = {"ch_pf": 4.0, "ch_prime_pf": 4.0, "a_parasitic_pf": 0.3, "x_parasitic_pf": 0.3}
 REVIEW_SWITCH_OHM = 2000.0
 REVIEW_NS = {"tt": 3940.0, "slow_cold": 4680.0}
@@ -142,6 +144,8 @@ def runs(tmp_path_factory):
     requests = [(("settle", corner), settle, [OTA], corner)
                 for corner in comparison.corners_of(SETTLING_CASES)]
     requests += [(("review", corner), review, [OTA], corner) for corner in REVIEW_CORNERS]
+    requests += [(("review_former", corner), review, [FORMER_OTA], corner)
+                 for corner in REVIEW_CORNERS]
     requests += [(("noise", corner), hold_noise, [OTA], corner)
                  for corner in comparison.corners_of(NOISE_CASES)]
     requests += [
@@ -165,6 +169,13 @@ def review_prediction():
 # ----------------------------------------------------------------------------
 # Readouts
 # ----------------------------------------------------------------------------
+
+def test_failed_run_raises_where_it_is_read():
+    found = comparison.Runs({"good": {"x": [1.0]}, "bad": spice.SpiceError("still moves")})
+    assert found["good"] == {"x": [1.0]}
+    with pytest.raises(spice.SpiceError, match="still moves"):
+        found["bad"]
+
 
 @pytest.mark.parametrize("times", [{"low": 2.0, "high": 3.0}, {"low": 3.0, "high": 2.0}])
 def test_slower_takes_the_greater_step(times):
@@ -298,7 +309,7 @@ def test_settling(runs, corner, value):
 
 @pytest.mark.parametrize("corner", REVIEW_CORNERS)
 def test_settling_in_review_conditions(runs, corner):
-    times = settling(runs[("review", corner)])
+    times = settling(runs[("review_former", corner)])
     quoted = REVIEW_NS[corner]
     assert slower(times) == pytest.approx(quoted, rel=SETTLING), \
         f"ngspice {steps_message(times)}, {quoted:.0f} ns quoted by the review"
