@@ -573,6 +573,41 @@ them by ``tests/test_extracted_bias.py``.
      - 6.96
      - 5.91
 
+The extracted cell agrees with these currents within 0.1% in both views at
+every corner, for the tail, the two branches of the core and the nb diode
+(``tests/test_extracted_bias.py``, 2026-12-25). The schematic agrees within
+1.7% for the tail, because it draws xmt as one device of six fingers, which
+the kit's ss and ff models put up to 1.8% away from the six devices of one
+finger that the layout extracts to. The start-up of the extracted cell in
+both views is given below, as the tail in uA 20 us after the 10 us and the
+100 us ramps, against the 0.8 uA of ota_startup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - As extracted
+     - Coefficient view
+   * - tt
+     - 1.528, 1.559
+     - 1.521, 1.568
+   * - slow_hot
+     - 1.169, 1.151
+     - 1.688, 1.474
+   * - slow_cold
+     - 2.607, 1.560
+     - 2.527, 1.246
+   * - fast_hot
+     - 1.369, 1.527
+     - 1.642, 1.841
+   * - fast_cold
+     - 2.095, 2.098
+     - 1.793, 1.844
+
+With the 1/1 pull-down of the study the coefficient view read 0.965 and
+0.711 uA at slow_cold and 0.516 and 1.702 uA at fast_hot. No figure of
+sh_ota as drawn misses its budget only with the coefficient.
+
 9 Offset against the bias
 =========================
 

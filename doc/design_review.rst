@@ -139,20 +139,22 @@ where R marks ordinary operation, L limits and mode changes, and B budgets.
        1.41 times at fast_hot.
      - Risks supply_current.
      - Supply current is budgeted at fast_hot, and settling is checked at
-       every corner. The drawn bias gives 0.276 uA per reference branch at
-       tt, and the OTA with its bias draws 4.70 uA at tt and 6.78 uA at
-       fast_hot. The kit declares a coefficient for the body of
+       every corner. The kit declares a coefficient for the body of
        res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C),
        which ngspice drops, so the passives record reads it from the kit
-       and the sizer applies it by hand beside the ngspice figures. With
-       it the drawn bias moves by R/R(T), 1.166 times at fast_hot and
-       0.835 at slow_cold, and the sizer's model gives 8.96 uA for the
-       block at fast_hot (7.75 uA without) and 5394 ns of settling at
-       slow_cold (4702 ns without).
-     - OTA current measured in the schematic. The coefficient is built in
-       the passives record and the sizer, tests/test_passives.py and
-       tests/test_sizing.py. Benches do not yet scale the resistor
-       lengths, and supply_current and settling are not yet built.
+       and the sizer applies it by hand beside the ngspice figures. The
+       constant-gm bias first drawn spread 2.80 times over the corners with
+       the coefficient. The study Bias of sh_ota over the corners chose a
+       VGS/R reference of a wide device, which spreads 1.38 times with the
+       coefficient, and it is now the bias of sh_ota. The OTA with its bias
+       draws 5.13 uA at tt and 7.02 uA at fast_cold after extraction, and
+       the sizer gives 8.05 uA for the block at fast_cold (6.90 uA with the
+       coefficient) and 5001 ns of settling at slow_hot (4355 ns with it).
+     - The coefficient is built in the passives record and the sizer,
+       tests/test_passives.py and tests/test_sizing.py. The bias of the
+       extracted sh_ota is run with scaled resistor lengths at every corner
+       by tests/test_extracted_bias.py. supply_current and settling are not
+       yet built.
    * - B4
      - 80 runs with about 3500 us of transient would take 65 minutes on 2
        cores.
@@ -395,8 +397,8 @@ test that failed before the repair.
      - The comparison is ``swegm.measure.fold_excess``, tested with
        unequal currents in both orders and with a folding current of 0.99
        times the tail. The tail is compared with the reference current
-       times the mirror ratio of the device sizes (6 x 0.276 uA = 1.66 uA
-       against 1.64 uA).
+       times the mirror ratio of the device sizes, now the cascode bias
+       sink xmn5 of equal length (6 x 0.277 uA = 1.66 uA against 1.63 uA).
      - ``tests/test_ota_bias.py``. Built.
    * - O6
      - The netlist load check ran ngspice without the kit's
@@ -414,29 +416,24 @@ The hold loop of sh_ota (CH of 4 pF from out to inn, 1.2 pF at out) has the
 phase margins below against the 60 degrees planned for the own
 phase-margin row. They were measured on 2026-12-25 by Tian's injection at
 inn, with the deck of ``tests/test_ota_stability.py``, on the committed
-schematic and on the netlist extracted by ``signoff extract``.
+schematic with the wide VGS/R bias. With the constant-gm bias first drawn
+the extracted netlist read 35.8 to 42.9 degrees.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Schematic
-     - Extracted
    * - tt
-     - 40.4 degrees at 494 kHz
-     - 39.7 degrees at 468 kHz
+     - 40.6 degrees at 495 kHz
    * - slow_hot
-     - 43.9 degrees at 451 kHz
-     - 42.9 degrees at 420 kHz
+     - 40.5 degrees at 320 kHz
    * - slow_cold
-     - 36.2 degrees at 415 kHz
-     - 35.8 degrees at 385 kHz
+     - 43.4 degrees at 616 kHz
    * - fast_hot
-     - 43.4 degrees at 581 kHz
-     - 42.7 degrees at 561 kHz
+     - 39.6 degrees at 394 kHz
    * - fast_cold
-     - 36.1 degrees at 545 kHz
-     - 35.8 degrees at 528 kHz
+     - 42.6 degrees at 785 kHz
 
 The folding nodes carry about 1.5 pF each, because the 2800 um2 folding
 sources work at 0.14 V of drain headroom, and the mirror gate node carries
@@ -460,21 +457,21 @@ level at each corner.
      - Margin and crossing, worst level
      - Margin over the three levels
    * - tt
-     - 44.9 degrees at 372 kHz (1.4 V)
-     - 44.9 to 45.0 degrees
+     - 45.2 degrees at 372 kHz (1.4 V)
+     - 45.2 to 45.3 degrees
    * - slow_hot
-     - 47.7 degrees at 335 kHz (0.9 V)
-     - 47.7 to 48.0 degrees
+     - 45.0 degrees at 242 kHz (0.9 V)
+     - 45.0 to 45.3 degrees
    * - slow_cold
-     - 41.2 degrees at 310 kHz (0.9 V)
-     - 41.2 to 41.7 degrees
+     - 46.9 degrees at 460 kHz (0.9 V)
+     - 46.9 to 47.7 degrees
    * - fast_hot
-     - 47.1 degrees at 442 kHz (1.4 V)
-     - 47.1 to 47.3 degrees
+     - 43.9 degrees at 299 kHz (1.4 V)
+     - 43.9 to 44.5 degrees
    * - fast_cold
-     - 41.6 degrees at 419 kHz (1.4 V)
-     - 41.6 to 41.7 degrees
+     - 46.8 degrees at 587 kHz (1.4 V)
+     - 46.8 to 46.9 degrees
 
 The crossing lies lower than in the injection deck above, because the
 smaller CH of the sized bank lowers the feedback factor, and the margin is
-about 5 degrees higher. The row still misses 60 degrees at every corner.
+3 to 5 degrees higher. The row still misses 60 degrees at every corner.
