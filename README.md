@@ -62,13 +62,13 @@ The figures below are those of the OTA `sh_ota` after extraction (parasitics R a
 |---|---|---|---|
 | DC gain, worst of vout 0.4, 0.9 and 1.4 V | 63.3 dB | slow_hot, vout 1.4 V | at least 60 dB, met |
 | Input offset, mean - 3 sigma and mean + 3 sigma, 40 samples | -0.91 mV, +0.84 mV | tt | within 0.83 mV, missed |
-| Input offset, mean - 3 sigma and mean + 3 sigma, 300 samples | MC300ROW | tt | within 0.83 mV, missed |
+| Input offset, mean - 3 sigma and mean + 3 sigma, 300 samples | -0.94 mV, +0.89 mV | tt | within 0.83 mV, missed |
 | Tail current 20 us after a supply ramp from 0 V | 1.15 uA | slow_hot, 100 us ramp | at least 0.8 uA, met |
 | Supply current of the OTA and its bias | 5.13 uA (tt), 7.02 uA | fast_cold | none on the OTA alone |
 | Phase margin of the hold loop, worst of vout 0.4, 0.9 and 1.4 V | 45.2 degrees at 372 kHz (tt), 43.9 degrees at 299 kHz | fast_hot, vout 1.4 V | at least 60 degrees, missed |
 | Bounding box | 94.4 um x 222.6 um, 21018 um2 | | none on the OTA alone |
 
-The offset row is missed. The signal path of sh_ota, which sets the offset, was drawn with a sigma of 0.289 mV at tt in the sizer, so 3 sigma lies near 0.87 mV, and its 40 fixed-seed samples met the row earlier only by their draw. The wide bias put other devices into the extracted netlist, which changed the samples, and the 40-sample sigma moved from 0.241 mV to 0.292 mV. MC300TEXT The report Bias of sh_ota over the corners (section 9) shows that no change of the bias alone brings the sigma below 0.27 mV without starving the folding sources, so the row is listed as out of reach until sh_ota is re-sized. The missed and unmet figures are listed in `signoff/pending` with their reasons, and the Design review of the sample-and-hold (in `doc`) gives the review of the plan and the status of each finding.
+The offset row is missed. The signal path of sh_ota, which sets the offset, was drawn with a sigma of 0.289 mV at tt in the sizer, so 3 sigma lies near 0.87 mV, and its 40 fixed-seed samples met the row earlier only by their draw. The wide bias put other devices into the extracted netlist, which changed the samples, and the 40-sample sigma moved from 0.241 mV to 0.292 mV. A run of 300 samples (`signoff sim signoff/sample_hold.toml ota --corner tt --samples 300`, 2026-12-25) gives a sigma of 0.305 mV, against 0.289 mV for the same signal path with the constant-gm bias. The report Bias of sh_ota over the corners (section 9) shows that no change of the bias alone brings the sigma below 0.27 mV without starving the folding sources, so the row is listed as out of reach until sh_ota is re-sized. The missed and unmet figures are listed in `signoff/pending` with their reasons, and the Design review of the sample-and-hold (in `doc`) gives the review of the plan and the status of each finding.
 
 ## 6 gm/ID tables
 
