@@ -137,10 +137,11 @@ ROLE_KINDS = {
 }
 
 
-# Start-up devices carry no current once the bias runs and the gate
-# capacitor carries none at all, so they are sized by rule, some outside the
-# tables' width bin.
-STARTUP_NOTE = "carries no current once the bias runs, no operating point"
+# Start-up devices and the gate capacitor are sized by rule, some outside the
+# tables' width bin. The pull-ups of the start-ups still carry a standing
+# current once the bias runs (0.13 uA at tt in ngspice), which the block's
+# budget counts as startup_ua.
+STARTUP_NOTE = "start-up device, sized by rule, no operating point"
 CAPACITOR_NOTE = "gate capacitor, no operating point"
 
 
