@@ -60,6 +60,10 @@ RINGING_OHM        = 50e3
 RINGING_PF         = 6.0
 RINGING_SWITCH_OHM = 10.0
 
+# sh_ota's own settling runs hold for 31 us. At slow_hot its output still
+# moved by more than 0.1 mV over the last 2 us of an 11 us hold.
+OTA_HOLD_NS = 31000
+
 # ----------------------------------------------------------------------------
 # Third review's two-bank probe
 # ----------------------------------------------------------------------------
@@ -139,7 +143,7 @@ NOISE_CASES = comparison.expected_cases("noise_hold_uv")
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    settle, hold_noise = comparison.render(SETTLE), comparison.render(NOISE)
+    settle, hold_noise = render_with(SETTLE, {"hold_ns": OTA_HOLD_NS}), comparison.render(NOISE)
     review = render_with(SETTLE, REVIEW_BANK, REVIEW_SWITCH_OHM)
     requests = [(("settle", corner), settle, [OTA], corner)
                 for corner in comparison.corners_of(SETTLING_CASES)]

@@ -2,7 +2,7 @@
 {% set tick = 156.25 %}
 {% set period = 32 * tick %}
 {% set swap = period + 5 %}
-{% set stop = period + 11000 %}
+{% set stop = period + bank.get("hold_ns", 11000) %}
 {% set start = dict(levels).mid %}
 {% set vr = bank.reset_level_v %}
 
@@ -17,7 +17,7 @@ vr     vr       0  {{ vr }}
 * ----------------------------------------------------------------------------
 * Bank A holds from the start and is released at the end of the period.
 * Bank B tracks through the period, samples at tick 28 and holds from the
-* swap to the end of the run, so the sequence stays frozen for 11 us. Seq
+* swap to the end of the run, 11 us unless the bank sets hold_ns. Seq
 * opens 5 ns after S2 and S2', and phi2 of B rises 5 ns after phi2 of A
 * falls. The phases are logic levels of 0 and 1 V, and the gates of the
 * kit switches swing from 0 to vdd.
