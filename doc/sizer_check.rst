@@ -242,8 +242,8 @@ banks with the sized kit switches, and the noise decks integrate from
      - Met
    * - Settling of a 0.5 V step to 1 mV
      - 20%
-     - 3192 / 4326 ns
-     - 5001 ns / no figure (slow_hot)
+     - 3192 / 4322 ns
+     - 5001 / 6667 ns (slow_hot)
      - Missed
    * - Sampled noise, the charge trapped by Seq
      - 20%
@@ -257,10 +257,10 @@ banks with the sized kit switches, and the noise decks integrate from
      - Missed
 
 The settling figure of ngspice is the slower of the two steps. At tt the
-step down settles in 4298 ns and the step up in 4326 ns. At slow_hot vout
-still moves by more than 0.1 mV over the last 2 us of the deck's run, so
-the deck reports an error and gives no settling time, and the case fails.
-The tests make no longer run.
+step down settles in 4297 ns and the step up in 4322 ns, and at slow_hot in
+6576 and 6667 ns. sh_ota's own settling runs hold for 31 us after the swap,
+because at slow_hot vout still moved by more than 0.1 mV over the last 2 us
+of an 11 us hold, which the deck reports as an error.
 
 The block's supply current adds the budgeted current of the vr follower,
 the logic and the start-up to the OTA's own, and only the OTA's share is
