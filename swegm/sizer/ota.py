@@ -44,16 +44,18 @@ def bias_point(models, corner, devices, resistance):
     output, nb = bias.output_point(models, corner, devices["ref_output"],
                                    devices["bias_diode"], core["vsg"])
 
-    # pb diode, fed by the twin of the nb diode at the drain voltage pb
+    # pb diode, fed by the twin of the nb diode at the drain voltage pb. One
+    # pass solves the diode at the drain voltage of the pass before, so the
+    # branch and the diode settle together.
     found = {}
 
-    def pb_step(pb):
-        found["current"] = current(models, corner, devices["bias_diode"], nb, pb)
-        return corner.vdd - diode_voltage(models, corner, devices["bias_mirror"],
-                                          found["current"])
+    def vsg_step(vsg):
+        found["current"] = current(models, corner, devices["bias_diode"], nb, corner.vdd - vsg)
+        return gate_voltage(models, corner, devices["bias_mirror"], found["current"], vsg)
 
-    pb = bias._settled(pb_step, corner.vdd - 0.8, "pb diode", corner)
-    return {"core": core, "output": output, "nb": nb, "pb": pb, "pb_branch": found["current"]}
+    vsg = bias._settled(vsg_step, 0.8, "pb diode", corner)
+    return {"core": core, "output": output, "nb": nb, "pb": corner.vdd - vsg,
+            "pb_branch": found["current"]}
 
 
 def operating_point(models, corner, design, outputs=(0.4, 0.9, 1.4), coefficient=False):
@@ -271,15 +273,16 @@ def size_ota(models, budget, tail_ratio, fold_extra, mirror_length, fold_length,
     mirror_diode = cell.devices["mirror_diode"]
     output = device("pfet_01v8", mirror_diode.w * REFERENCE / core, mirror_diode.l)
 
-    # other bias devices mirror by width at equal length, the pb diode twice as long
+    # Other bias devices mirror by width at equal length. The pb diode is one
+    # device, as the mirror is, because a stack costs each point of the
+    # search several solves of its inner node.
     diode = Device("nfet_01v8", BIAS_FINGER, BIAS_LENGTH)
     tail_part = device("nfet_01v8", BIAS_FINGER * tail_ratio, BIAS_LENGTH)
     source_width = fold_part.w * REFERENCE / fold
     if source_width < FINGER_MIN:
-        raise SizingError(f"the PMOS bias source would be {source_width:.2f} um wide")
-    half = device("pfet_01v8", 2 * source_width, fold_part.l)
-    bias_mirror = Stack(half, half)
-    source = device("pfet_01v8", source_width, fold_part.l)
+        raise SizingError(f"the PMOS bias diode would be {source_width:.2f} um wide")
+    bias_mirror = device("pfet_01v8", source_width, fold_part.l)
+    source = bias_mirror
     sink = Device("nfet_01v8", BIAS_FINGER, BIAS_LENGTH)
     bias_p = device("pfet_01v8", max(cascode.w * REFERENCE / branch, FINGER_MIN), cascode.l)
     bias_n = device("nfet_01v8", max(mirror_cascode.w * REFERENCE / branch, FINGER_MIN),
