@@ -124,7 +124,7 @@ The equations are in `swegm.equations`. They are the gain error, feedback factor
 
 The sizer is the package `swegm.sizer`, one module a role: `spec` reads the specification and budget, `devices` holds sh_ota's devices and designs, `lookups` the device lookups, `ota` the folded-cascode model, `bank` the switches, hold capacitor and the figures of a corner, `budgets` the checks, `search` and `workers` the search, and `writer` the sizes file. It takes delta(V) from the OTA's gain at 21 outputs from 0.4 to 1.4 V, with 1/Av linear between them, and the balance point where o1 and out meet with both inputs at vr. The hold-error total is the worst step's gain error, 3 sigma of the offset times F and the pedestal and residue budgets, printed term by term in the `[hold_error]` table of the sizes file. Each figure that depends on the bias is also worked out with the kit's resistor coefficient (section 6) and written beside it with the suffix `_tc`. The budgets judge the figures as ngspice simulates them, and a budget missed only with the coefficient is listed as `unmet_with_coefficient`.
 
-The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The points are shared among worker processes forked from the sizer with its tables loaded, one for each core the process may run on, each on one thread, and `--jobs` sets another number. Results are taken in the order of the points, so the design does not depend on the number of workers. The search took 37 s on 8 cores with the wide bias in the model (28 s with the constant-gm cell), and the sizer's tests 83 s on 8 cores (51 s before) (2026-12-25). The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
+The sizer searches 1536 points of tail current, folding current, mirror and folding-source lengths, folding-source drain voltage, offset split and cascode size. Each point is sized at tt, with the input pair, folding sources and mirror given the gate area of their share of the input-referred offset sigma, and every finger kept at 7 um or more, inside the tables' width bin. The points are screened at the corners of the lowest supply (slow_hot and slow_cold), and the best 30 are judged at every corner. The points are shared among worker processes forked from the sizer with its tables loaded, one for each core the process may run on, each on one thread, and `--jobs` sets another number. Results are taken in the order of the points, so the design does not depend on the number of workers. The search took 37 s on 8 cores with the wide bias in the model (28 s with the constant-gm cell), and the sizer's tests 83 s on 8 cores, against 51 s before (2026-12-25). The design of least current that meets every budget is written to `design/sample_hold/sizes.toml`. When no design does, `python -m swegm size` stops with an error that names the budgets, and `--best` writes the nearest design with those budgets listed in its `[sizer]` table.
 
 The search run of 2026-12-25 (`python -m swegm size --best`, 37 s on 8 cores, after the wide VGS/R bias of section 9 replaced the constant-gm cell in the model) found no design that meets every budget. Its nearest design misses the budgets below. The gain at vout 1.4 V falls short at slow_cold, which was not traced further. The phase margin is met as ngspice simulates the resistors and missed only with the coefficient. These figures come from the model, whose margin was found 9 to 10 degrees high against ngspice for sh_ota as drawn. In the search the pb diode is one device of the folding sources' length, as the mirror is, because the stacked diode of sh_ota as drawn costs each point several solves of its inner node.
 
