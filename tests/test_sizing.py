@@ -659,22 +659,15 @@ def test_sizes_lie_on_the_grid_and_in_the_tables(sized):
         for kind in ("n", "p"):
             if switch.get(kind) is not None:
                 parts[f"{name}.{kind}"] = switch[kind]
-    for role in [name for name, part in parts.items() if isinstance(part, sizer.Stack)]:
-        stack = parts.pop(role)
-        parts.update({f"{role}.upper": stack.upper, f"{role}.lower": stack.lower})
     for name, part in parts.items():
         assert _on_grid(part.finger) and _on_grid(part.l), name
         assert lengths[0] <= part.l <= lengths[1], name
         assert part.finger >= sizer.FINGER_MIN, name
     for name, length in design.resistors.items():
         assert length > 1 and _on_grid(length), name
-
-    # The lower device of a stack is taken from the forward and reverse split
-    # below the grid's first drain voltage, so only its sign is held there.
     for corner, figures in found.items():
         for role, point in figures["operating"]["points"].items():
-            least = 0.0 if role.endswith(".lower") else tables.DRAIN[0]
-            assert least < point["vds"] <= tables.DRAIN[-1], (corner, role)
+            assert tables.DRAIN[0] <= point["vds"] <= tables.DRAIN[-1], (corner, role)
             assert 0 <= point["vsb"] <= tables.BODY[-1], (corner, role)
 
 

@@ -127,7 +127,7 @@ def resistance(models, corner, length, view):
     raise SizingError(f"unknown view {view!r}, use one of {', '.join(VIEWS)}")
 
 
-def _settled(step, start, name, corner):
+def settled(step, start, name, corner):
     value = start
     for _ in range(SETTLE_LOOPS):
         before = value
@@ -181,7 +181,7 @@ def output_point(models, corner, output, diode, vsg):
         found["current"] = current(models, corner, output, vsg, corner.vdd - nb)
         return diode_voltage(models, corner, diode, found["current"])
 
-    nb = _settled(nb_step, 0.6, "nb diode", corner)
+    nb = settled(nb_step, 0.6, "nb diode", corner)
     return found["current"], nb
 
 

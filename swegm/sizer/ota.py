@@ -4,13 +4,11 @@
 
 import math
 
-from scipy.optimize import brentq
-
 from swegm import equations, tables
 from swegm.sizer import bias
 from swegm.sizer.spec import SizingError
-from swegm.sizer.devices import (BIAS_LENGTH, Device, FINGER_MIN, REFERENCE_RESISTORS, Stack,
-                                 device, snap)
+from swegm.sizer.devices import (BIAS_LENGTH, Device, FINGER_MIN, REFERENCE_RESISTORS, device,
+                                 snap)
 from swegm.sizer.lookups import (BIAS_STEP, check_bin, current, diode_voltage, gate_voltage,
                                  rounded_bias, small_signal)
 
@@ -53,7 +51,7 @@ def bias_point(models, corner, devices, resistance):
         found["current"] = current(models, corner, devices["bias_diode"], nb, corner.vdd - vsg)
         return gate_voltage(models, corner, devices["bias_mirror"], found["current"], vsg)
 
-    vsg = bias._settled(vsg_step, 0.8, "pb diode", corner)
+    vsg = bias.settled(vsg_step, 0.8, "pb diode", corner)
     return {"core": core, "output": output, "nb": nb, "pb": corner.vdd - vsg,
             "pb_branch": found["current"]}
 
@@ -294,8 +292,7 @@ def size_ota(models, budget, tail_ratio, fold_extra, mirror_length, fold_length,
                "pair": pair, "fold": fold_part, "cascode": cascode,
                "mirror_cascode": mirror_cascode, "mirror": mirror}
     for role, part in devices.items():
-        for one in (part.upper, part.lower) if isinstance(part, Stack) else (part,):
-            check_bin(role, one)
+        check_bin(role, part)
 
     resistors = _size_resistors(models, corner, devices, branch, fold_drain)
     resistors.update({name: segment for name in REFERENCE_RESISTORS})
