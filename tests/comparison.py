@@ -5,6 +5,7 @@
 import copy
 import dataclasses
 import functools
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,6 +36,13 @@ def expected(name):
 def expected_cases(name):
     """pytest cases (corner, expected value) of one figure in sizes.toml."""
     return [pytest.param(corner, value, id=corner) for corner, value in corners(expected(name))]
+
+
+def relative_miss(model, simulated):
+    """|model / simulated - 1| of two finite figures, the simulated one not zero."""
+    if not (math.isfinite(model) and math.isfinite(simulated)) or simulated == 0:
+        raise ValueError(f"no relative miss of {model!r} against {simulated!r}")
+    return abs(model / simulated - 1)
 
 
 def corners_of(cases, place=0):

@@ -27,10 +27,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 PROCESSES = ("ss", "ff")
 
 
-def relative_miss(model, simulated):
-    if not (math.isfinite(model) and math.isfinite(simulated)) or simulated == 0:
-        raise ValueError(f"no relative miss of {model!r} against {simulated!r}")
-    return abs(model / simulated - 1)
+relative_miss = comparison.relative_miss
 
 
 def slope_limit(model, simulated, span, largest):

@@ -22,7 +22,8 @@ WORKERS = min(3, len(os.sched_getaffinity(0)))
 # ----------------------------------------------------------------------------
 # Relative. The sizer's model agreed with ngspice on the schematic within
 # 1.7% for the tail and 0.3% for the bias branches, at every corner in both
-# views (this testbench run on design/sh_ota/sh_ota.spice, 2026-12-25). Part of the tail's share is the schematic's one xmt of six fingers,
+# views (this testbench run once on design/sh_ota/sh_ota.spice, 2026-12-25).
+# Part of the tail's share is the schematic's one xmt of six fingers,
 # which the kit's ss and ff models put up to 1.8% away from six devices of
 # one finger, as Magic extracts them. The wiring adds a few hundred ohm to
 # the 1.6 Mohm of xrv, so it moves the DC currents far less than that.
@@ -32,9 +33,10 @@ TOLERANCES = {"tail": TAIL, "mirror": BRANCH, "core": BRANCH, "reference": BRANC
 
 
 def relative_miss(model, simulated):
-    if not (math.isfinite(model) and math.isfinite(simulated)) or simulated <= 0 or model <= 0:
+    """Relative miss of two currents, each of which must be positive."""
+    if not model > 0 or not simulated > 0:
         raise ValueError(f"no relative miss of {model!r} against {simulated!r}")
-    return abs(model / simulated - 1)
+    return comparison.relative_miss(model, simulated)
 
 
 # ----------------------------------------------------------------------------
