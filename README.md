@@ -60,7 +60,7 @@ The figures below are those of the OTA `sh_ota` after extraction (parasitics R a
 
 | Figure | Value | Where | Limit |
 |---|---|---|---|
-| DC gain, worst of vout 0.4, 0.9 and 1.4 V | 63.3 dB | slow_hot, vout 1.4 V | at least 60 dB, met |
+| DC gain, worst of vout 0.4, 0.9 and 1.4 V | 63.3 dB | slow_hot, vout 1.4 V | at least 60 dB, met at the five corners, failing at vout 1.4 V at 1.71 V and 85 C with fast transistors and low resistors |
 | Input offset, mean - 3 sigma and mean + 3 sigma, 40 samples | -0.91 mV, +0.84 mV | tt | within 0.83 mV, missed |
 | Input offset, mean - 3 sigma and mean + 3 sigma, 300 samples | -0.94 mV, +0.89 mV | tt | within 0.83 mV, missed |
 | Tail current 20 us after a supply ramp from 0 V | 1.15 uA | slow_hot, 100 us ramp | at least 0.8 uA, met |
@@ -104,7 +104,7 @@ The kit declares temperature coefficients for the body and the two heads of sky1
 
 ngspice applies the coefficients to the heads, which are plain resistors of 111.9 ohm each at typical, and drops them on the body, because the body is a resistance expression of its own node voltages. The kit's issue tracker has this open. A 50 um res_xhigh_po_0p35 therefore measures 368.58 kohm at -40, 27 and 85 C, where the declared coefficients give 431.9 kohm at -40 C (17% more) and 317.6 kohm at 85 C (14% less). `make tables` reads tc1, tc2 and tnom of both parts from the kit's model file when it builds `build/tables/passives.json`, evaluates them with the rs of each corner and records the file it read, and the ngspice run of the same build gives the head's resistance. The passives helpers give R(T) = R(tnom)(1 + tc1 dT + tc2 dT^2) for the body and the heads, and the length of res_xhigh_po_0p35 that gives that resistance in ngspice, so a bench applies the coefficient by drawing that length (43.08 um at 85 C and 58.59 um at -40 C for 50 um at typical). Against ngspice on a plain resistor with the same coefficients at -40, 27 and 85 C, R(T) agrees to the 10 digits ngspice prints, and the scaled lengths give the declared resistance within 0.00003% (tests/test_passives.py, 2026-12-25). The same tests fail once ngspice moves res_xhigh_po_0p35 by 0.1% from 27 C, so that a later ngspice which applies the coefficient is noticed.
 
-The sizer computes every figure both as ngspice simulates the resistors and with each res_xhigh_po scaled by its declared R(T) over the resistance ngspice gives at that temperature. The budgets judge the first set. The second is written to `sizes.toml` as the tables `expected.NAME_tc` and the resistors' `kohm_tc`, `python -m swegm size` prints both, and a budget that is missed only with the coefficient is listed under `unmet_with_coefficient` in the `[sizer]` table. The bias of sh_ota is a VGS/R reference (section 9), whose core current goes as VGS/R, so the coefficient moves it nearly as R/R(T), lifted by the loop gain 1/(1 - 1/(gm R)) of about 1.1. The table below gives the drawn sh_ota's figures from `python -m swegm size --ota design/sh_ota/drawn.toml` (2026-12-25). No budget of sh_ota as drawn is missed only with the coefficient.
+The sizer computes every figure both as ngspice simulates the resistors and with each res_xhigh_po scaled by its declared R(T) over the resistance ngspice gives at that temperature. The budgets judge the first set. The second is written to `sizes.toml` as the tables `expected.NAME_tc` and the resistors' `kohm_tc`, `python -m swegm size` prints both, and a budget that is missed only with the coefficient is listed under `unmet_with_coefficient` in the `[sizer]` table. The bias of sh_ota is a VGS/R reference (section 9), whose core current goes as VGS/R, so the coefficient moves it nearly as R/R(T), lifted by the loop gain 1/(1 - 1/(gm R)) of about 1.1. The table below gives the drawn sh_ota's figures from `python -m swegm size --ota design/sh_ota/drawn.toml` (2026-12-25). At the five corners no budget of sh_ota as drawn is missed only with the coefficient.
 
 | Figure | Corner | As ngspice simulates | With the coefficient |
 |---|---|---|---|
@@ -147,7 +147,7 @@ The model leaves out the points below.
 - The pedestal is budgeted, not computed.
 - Cin is taken as half of Cgs plus Cgd, Cgb and 0.3 pF of wiring on x.
 - Flicker noise and the cascodes' noise are left out, and the channel noise factor is 2/3.
-- The bias devices' noise is left out. In ngspice they carry 41% of the hold-phase noise power of sh_ota as drawn at tt, and the one-pole hold-phase term is half of what ngspice gives (99 against 203 uV).
+- The bias devices' noise is left out. In ngspice they carry 41% of the hold-phase noise power of sh_ota as drawn at tt, and the one-pole hold-phase term is half of what ngspice gives (99 against 198 uV, `tests/test_compare_settling.py::test_noise_hold`).
 - The start-up devices and the gate capacitor of the reference are sized by rule, and the start-up devices are outside the tables' width bin. The pull-ups of the reference's start-up carry 0.13 uA at tt and 0.31 uA at fast_hot in ngspice, which the sizer's budget of 0.1 uA for the start-up does not cover.
 - The input pair's drain transcapacitance, a right-half-plane zero near 4 MHz for the drawn sh_ota, is not in the tables.
 - The inner node of the stacked mirror is left out of the hold loop's poles.
