@@ -19,10 +19,10 @@ project's own checks and measurements. This page records, for each finding,
 the failing case, its severity, the fix, the run that covers it and whether
 that run is built. "Built" means that the fix is in a drawn cell and a bench
 or test of the project measures it. The OTA figures quoted here are those of
-the committed sh_ota schematic, run on 2026-12-25 with
-``signoff sim signoff/sample_hold.toml ota --schematic`` (gain and offset),
-``tests/test_ota_bias.py`` (branch and supply currents) and the tests named
-in each row.
+the committed sh_ota schematic, run on 2026-12-26 with
+``signoff sim signoff/sample_hold.toml ota --schematic`` (gain and offset)
+and the deck of ``tests/test_ota_bias.py`` (branch currents), and on
+2026-12-25 with the tests named in each row.
 
 2 First review
 ==============
@@ -53,8 +53,8 @@ where R marks ordinary operation, L limits and mode changes, and B budgets.
        a quarter tail settled faster than the intact OTA.
      - Blocks settling.
      - Each folding source carries at least the tail current. In sh_ota the
-       folding source carries 1.77 uA against a 1.64 uA tail at tt, 1.19
-       against 1.13 uA at slow_cold and 2.53 against 2.31 uA at fast_hot.
+       folding source carries 1.80 uA against a 1.63 uA tail at tt, 1.31
+       against 1.25 uA at slow_hot and 2.52 against 2.15 uA at fast_cold.
      - Fix built in sh_ota. The settle bench at slow_cold and the
        tail_quarter fault are not yet built.
    * - R3
@@ -87,15 +87,17 @@ where R marks ordinary operation, L limits and mode changes, and B budgets.
      - Folding sources of about 3000 um2 and the NMOS mirror inside the
        offset budget. In sh_ota each folding source is 140/20 (2800 um2)
        and each mirror side is two 16/20 devices in series. The worst gain
-       is 65.7 dB (slow_hot, vout 1.4 V) and the input-referred offset
-       sigma is 0.275 mV over 40 samples.
+       is 63.1 dB (fast_hot, vout 0.4 V) and the input-referred offset
+       sigma is 0.287 mV over 40 samples.
      - Built, ota_gain and ota_offset_mc. hold_error_mc not yet built.
    * - L2
      - Counting only the input pair in the hold-phase noise gave a noise
        factor too low, and the total reached 160 uV at fast_hot with 2 pF.
      - Blocks noise.
      - CH and CH' of 4 pF, with every OTA device in the noise budget.
-     - Noise bench at fast_hot. Not yet built.
+     - Noise bench at fast_hot, not yet built. The row already fails,
+       because the hold-phase noise of sh_ota alone is 198 uV at tt in the
+       two-bank deck of ``test_noise_hold``.
    * - L3
      - The mechanism of R4 seen with a ramp gave about +10 mV and -17 mV of
        error at 0.3 V/us, so HD2 near -49 dBc.
@@ -123,9 +125,11 @@ where R marks ordinary operation, L limits and mode changes, and B budgets.
        and the offset budget summed to 2.17 mV before the factor of R3.
      - Blocks hold_error_mc.
      - CH of 4 pF, Av of at least 2300 (67 dB) at the output extremes, and
-       the areas of L1. sh_ota meets 67 dB at every corner except
-       slow_hot at vout 1.4 V, where it gives 65.7 dB.
-     - ota_gain built. hold_error_mc not yet built.
+       the areas of L1. sh_ota meets 67 dB at tt and the cold corners, and
+       gives as little as 63.6 dB at slow_hot (vout 1.4 V) and 63.1 dB at
+       fast_hot (vout 0.4 V).
+     - ota_gain built, met at the five corners and failing at one crossing
+       (v0.2:crossings). hold_error_mc not yet built.
    * - B2
      - The charge Seq traps between x and y gave 101 uV at 85 C with
        1.78 pF, and with the hold-phase term the total was 153 uV.
